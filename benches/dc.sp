@@ -1,0 +1,58 @@
+* kemslewmod dc: whole modulator, DC input, 256 measured cycles after reset
+.include $ROOT/assembly/int1.sp
+.include $ROOT/assembly/int2.sp
+.include $ROOT/assembly/kemslewmod.sp
+
+.param period = {slow > 0.5 ? 200n : 25n}
+.param release = {4.75 * period}
+.param tstop = {release + 256.5 * period}
+.param vcm = {vdd / 2}
+
+* supply and bias reference
+VVDD vdd 0 {vdd}
+IREF vdd iref 10u
+RREF vdd iref 10meg
+
+* references through 50 ohm
+VRP refp 0 {vcm + 0.3}
+RRP refp vrefp 50
+VRN refn 0 {vcm - 0.3}
+RRN refn vrefn 50
+VCM cmo 0 {vcm}
+RCM cmo vcm 50
+VCI cmi 0 {vcm - 0.3}
+RCI cmi vcmi 50
+
+* input through 100 ohm a side
+VIP inp 0 {vcm + 0.3 * xin}
+RIP inp vinp 100
+VIN inn 0 {vcm - 0.3 * xin}
+RIN inn vinn 100
+
+* clock, 100 ps edges through 50 ohm; CLK high is p1
+VCK ck 0 pulse(0 {vdd} {period / 2} 100p 100p {period / 2 - 100p} {period})
+RCK ck clk 50
+
+* static pins through 1 kohm; RST released in the middle of p1
+VSL sl 0 {slow * vdd}
+RSL sl slow 1k
+VSE se 0 {vdd}
+RSE se sre_en 1k
+VRS rs 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0)
+RRS rs rst 1k
+
+xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi iref clk slow sre_en rst dout doutb kemslewmod
+
+* readout input
+CDO dout 0 5f
+CDB doutb 0 5f
+
+.save v(clk) v(dout) v(rst) vvdd#branch
+.tran 0.1n {tstop} 0 {period / 50}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata dc.dat v(clk) v(dout) v(rst) i(vvdd)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements and models for the kemslewmod delta-sigma modulator."""

@@ -1,0 +1,122 @@
+"""Figures of the transistor benches, from their waveforms."""
+
+import math
+
+import numpy as np
+
+from .waveform import MeasurementError, crossings, value_at
+
+
+# bitstream
+
+def sample_bits(t, clock, dout, vdd, start, count):
+    """DOUT at the first `count` falling CLK edges after `start`, as +1 and -1."""
+    falls = crossings(t, clock, vdd / 2, -1)
+    falls = falls[falls > start]
+    if len(falls) < count:
+        raise MeasurementError(f"only {len(falls)} clock falls after {start:g} s, {count} needed")
+    levels = value_at(t, dout, falls[:count])
+    undecided = np.abs(levels - vdd / 2) < 0.3 * vdd
+    if np.any(undecided):
+        raise MeasurementError(f"DOUT is not at a logic level at {np.count_nonzero(undecided)} samples")
+    return np.where(levels > vdd / 2, 1, -1), falls[:count]
+
+
+def bitstream_mean(bits):
+    bits = np.asarray(bits)
+    if bits.size == 0:
+        raise MeasurementError("empty bitstream")
+    if not np.all(np.isin(bits, (-1, 1))):
+        raise MeasurementError("bits must be +1 or -1")
+    return float(np.mean(bits))
+
+
+# power
+
+def average_power(t, supply_current, vdd, start, end):
+    """VDD times the supply current averaged over [start, end], with the current flowing out of the supply."""
+    t = np.asarray(t, dtype=float)
+    supply_current = np.asarray(supply_current, dtype=float)
+    if not end > start:
+        raise MeasurementError("empty power window")
+    if start < t[0] or end > t[-1]:
+        raise MeasurementError("power window outside the record")
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    currents = np.concatenate(([np.interp(start, t, supply_current)], supply_current[inside],
+                               [np.interp(end, t, supply_current)]))
+    return vdd * float(np.trapezoid(currents, times)) / (end - start)
+
+
+# settling
+
+def settling_time(t, v, start, end, band):
+    """Time from `start` until v stays within `band` of its value at `end`."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if band <= 0:
+        raise MeasurementError("band must be positive")
+    final = value_at(t, v, end)
+    inside = (t >= start) & (t <= end)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError("too few samples in the settling window")
+    times = t[inside]
+    error = np.abs(v[inside] - final)
+    outside = np.nonzero(error > band)[0]
+    if outside.size == 0:
+        raise MeasurementError("the output never leaves the band, so there is no step to time")
+    last = outside[-1]
+    if last + 1 >= times.size:
+        raise MeasurementError("still outside the band at the end of the window")
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
+
+
+# stability
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees at the first unity crossing of a loop gain L (closed loop 1/(1+L))."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.size < 3 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequencies must rise")
+    if not np.all(np.isfinite(loop_gain)):
+        raise MeasurementError("loop gain is not finite")
+    magnitude = np.abs(loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if magnitude[0] <= 1:
+        raise MeasurementError("loop gain is below one at the lowest frequency")
+    if not -135 < phase[0] < 45:
+        raise MeasurementError(f"loop gain starts at {phase[0]:.0f} degrees, so its sign is wrong")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasurementError("loop gain never falls below one")
+    k = below[0]
+    position = (math.log(magnitude[k - 1])) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    crossing_phase = phase[k - 1] + position * (phase[k] - phase[k - 1])
+    return 180.0 + crossing_phase
+
+
+# start-up
+
+def startup_cycles(sample_times, deviations, ramp_end, period, run_cycles, band=0.03):
+    """Cycles after the ramp until every later sample of every deviation lies within band.
+
+    deviations holds one row per common mode (in volts from VCM), sampled at
+    sample_times. A run that never settles reports run_cycles.
+    """
+    sample_times = np.asarray(sample_times, dtype=float)
+    deviations = np.atleast_2d(np.asarray(deviations, dtype=float))
+    if deviations.shape[1] != sample_times.size or sample_times.size == 0:
+        raise MeasurementError("samples and times do not match")
+    after = sample_times > ramp_end
+    if not np.any(after):
+        raise MeasurementError("no sample after the ramp")
+    times = sample_times[after]
+    outside = np.any(np.abs(deviations[:, after]) > band, axis=0)
+    if outside[-1]:
+        return run_cycles
+    if not np.any(outside):
+        return 0
+    settled_at = times[np.nonzero(outside)[0][-1] + 1]
+    return int(math.ceil((settled_at - ramp_end) / period - 1e-6))

@@ -1,0 +1,72 @@
+"""Reading ngspice wrdata tables and finding edges in them."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    """A measurement could not be made from the data it was given."""
+
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of column name to array. A complex vector is written by
+    ngspice as two columns of the same name (real, then imaginary), and comes
+    back as one complex array.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such data file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: fewer than two data rows")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasurementError(f"{path}: rows do not match the {len(names)} column names")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: non-finite values")
+
+    table = {}
+    column = 0
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            table[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            table[name] = data[:, column]
+            column += 1
+    return table
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasurementError(f"column {name!r} missing (have {sorted(table)})")
+    return table[name]
+
+
+def crossings(t, v, level, direction):
+    """Times at which v crosses level, rising (+1) or falling (-1), by linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    if direction > 0:
+        index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        index = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    fraction = v[index] / (v[index] - v[index + 1])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def value_at(t, v, when):
+    t = np.asarray(t, dtype=float)
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time is not monotonic")
+    if np.min(when) < t[0] or np.max(when) > t[-1]:
+        raise MeasurementError("sample time outside the record")
+    return np.interp(when, t, v)
