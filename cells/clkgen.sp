@@ -1,98 +1,132 @@
-* clkgen: non-overlapping two-phase clock with delayed bottom-plate phases, DAC select and reset buffer
+* kemslewmod clock generator with non-overlapping phases, bottom-plate copies and DAC select
 .subckt clkgen VDD VSS CLK D RST P1 P1B P1D P1DB P2 P2B P2D P2DB DP DPB DN DNB PC RS RSB
 
 * input buffer
-XMBN1 CKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ small gate load on the CLK pin
-XMBP1 CKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     $ 2:1 for balanced edges
-XMBN2 CK CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ drives one NOR input
-XMBP2 CK CKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ 2:1 for balanced edges
+XMBN1 CKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   ; small load on the CLK pin
+XMBP1 CKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     ; 2:1 for equal edges
+XMBN2 CK CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; drives one NOR input
+XMBP2 CK CKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1      ; 2:1 for equal edges
 
 * phase 1 gate, NOR of CKB and P2D
-* The series PMOS are long on purpose. Their slow pull-up only delays the start of a phase,
-* which sets the non-overlap, while the end of the phase still follows CLK through the fast NMOS.
-XMN1A A1 CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ ends the phase, fast pull-down
-XMN1B A1 P2D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ feedback pull-down, same size
-XMP1A A1X CKB VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1      $ long for non-overlap delay
-XMP1B A1 P2D A1X VDD sg13_lv_pmos w=1u l=0.2u ng=1       $ long for non-overlap delay
+* The series PMOS are long on purpose. Their slow pull-up only delays the start of the phase,
+* which sets the non-overlap, while the end of the phase follows CLK through the fast NMOS.
+XMN1A N1 CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; ends the phase
+XMN1B N1 P2D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; feedback, same size
+XMP1A N1X CKB VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1      ; long for non-overlap
+XMP1B N1 P2D N1X VDD sg13_lv_pmos w=1u l=0.3u ng=1       ; long for non-overlap
+XMN1C M1 N1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1       ; sharpens the slow NOR edge
+XMP1C M1 N1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1       ; 2:1 for equal edges
 
-* phase 1 early drivers
-XMN1C B1 A1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1     $ fans out to P1, PC and the delay stage
-XMP1C B1 A1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1     $ 2:1 for balanced edges
-XMN1D P1 B1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2       $ 150 fF line, sub-0.5 ns edge at ss_cold
-XMP1D P1 B1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2       $ 2:1 for balanced edges
-XMN1E P1B A1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2      $ 150 fF line, one stage ahead of P1
-XMP1E P1B A1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      $ 2:1 for balanced edges
-XMN1F PC B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1     $ 30 fF comparator clock
-XMP1F PC B1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ 2:1 for balanced edges
+* phase 1 early lines
+* P1B goes through an inverter and P1 through an always-on transmission gate, so the two
+* driver inputs switch together and the complement tracks its phase.
+XMN1D B1 M1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1     ; also loaded by the delay stage
+XMP1D B1 M1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1     ; 2:1 for equal edges
+XMN1E M1T VDD M1 VSS sg13_lv_nmos w=1u l=0.13u ng=1      ; delay match for the inverter
+XMP1E M1T VSS M1 VDD sg13_lv_pmos w=2u l=0.13u ng=1      ; delay match for the inverter
+XMN1F P1 M1T VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2      ; 150 fF line, edge under 0.5 ns at ss
+XMP1F P1 M1T VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      ; 2:1 for equal edges
+XMN1G P1B B1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2      ; 150 fF line, edge under 0.5 ns at ss
+XMP1G P1B B1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      ; 2:1 for equal edges
+XMN1H PC M1T VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; 30 fF comparator clock
+XMP1H PC M1T VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1      ; 2:1 for equal edges
 
 * phase 1 bottom-plate delay
-* Only the falling edge of P1D is delayed. The long devices sit in the pull-down of C1 and the
-* pull-up of E1, the two that act when P1 falls, so P1D still rises close behind P1.
-XMN1G C1 B1 VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1      $ long for the fall delay
-XMP1G C1 B1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ fast rise
-XMN1H E1 C1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1     $ fast fall
-XMP1H E1 C1 VDD VDD sg13_lv_pmos w=0.5u l=0.25u ng=1      $ long for the fall delay
-XMN1I P1D E1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2      $ 150 fF line plus feedback gate
-XMP1I P1D E1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      $ 2:1 for balanced edges
-XMN1J P1DB C1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2     $ 150 fF line
-XMP1J P1DB C1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2     $ 2:1 for balanced edges
+* Only the rise of S1 is slow, so P1D ends late and still starts close behind P1.
+XMN1I S1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1     ; fast fall
+XMP1I S1 B1 VDD VDD sg13_lv_pmos w=0.5u l=0.4u ng=1      ; long for the rise delay
+XMN1J T1 S1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1       ; sharpens the slow edge
+XMP1J T1 S1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1       ; 2:1 for equal edges
+
+* phase 1 late lines
+XMN1K U1 T1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1     ; P1D pre-driver
+XMP1K U1 T1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1     ; 2:1 for equal edges
+XMN1L T1T VDD T1 VSS sg13_lv_nmos w=1u l=0.13u ng=1      ; delay match for the inverter
+XMP1L T1T VSS T1 VDD sg13_lv_pmos w=2u l=0.13u ng=1      ; delay match for the inverter
+XMN1M P1D U1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2      ; 150 fF line plus the feedback gate
+XMP1M P1D U1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      ; 2:1 for equal edges
+XMN1N P1DB T1T VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2    ; 150 fF line
+XMP1N P1DB T1T VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2    ; 2:1 for equal edges
 
 * phase 2 gate, NOR of CK and P1D
-XMN2A A2 CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1     $ ends the phase, fast pull-down
-XMN2B A2 P1D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ feedback pull-down, same size
-XMP2A A2X CK VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1       $ long for non-overlap delay
-XMP2B A2 P1D A2X VDD sg13_lv_pmos w=1u l=0.2u ng=1       $ long for non-overlap delay
+XMN2A N2 CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1     ; ends the phase
+XMN2B N2 P1D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; feedback, same size
+XMP2A N2X CK VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1       ; long for non-overlap
+XMP2B N2 P1D N2X VDD sg13_lv_pmos w=1u l=0.3u ng=1       ; long for non-overlap
+XMN2C M2 N2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1       ; sharpens the slow NOR edge
+XMP2C M2 N2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1       ; 2:1 for equal edges
 
-* phase 2 early drivers
-XMN2C B2 A2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1     $ fans out to P2 and the delay stage
-XMP2C B2 A2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1     $ 2:1 for balanced edges
-XMN2D P2 B2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2       $ 150 fF line, sub-0.5 ns edge at ss_cold
-XMP2D P2 B2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2       $ 2:1 for balanced edges
-XMN2E P2B A2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2      $ 150 fF line, one stage ahead of P2
-XMP2E P2B A2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      $ 2:1 for balanced edges
+* phase 2 early lines
+XMN2D B2 M2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1     ; also loaded by the delay stage
+XMP2D B2 M2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1     ; 2:1 for equal edges
+XMN2E M2T VDD M2 VSS sg13_lv_nmos w=1u l=0.13u ng=1      ; delay match for the inverter
+XMP2E M2T VSS M2 VDD sg13_lv_pmos w=2u l=0.13u ng=1      ; delay match for the inverter
+XMN2F P2 M2T VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2      ; 150 fF line, edge under 0.5 ns at ss
+XMP2F P2 M2T VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      ; 2:1 for equal edges
+XMN2G P2B B2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2      ; 150 fF line, edge under 0.5 ns at ss
+XMP2G P2B B2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      ; 2:1 for equal edges
 
 * phase 2 bottom-plate delay
-XMN2G C2 B2 VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1      $ long for the fall delay
-XMP2G C2 B2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ fast rise
-XMN2H E2 C2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1     $ fast fall
-XMP2H E2 C2 VDD VDD sg13_lv_pmos w=0.5u l=0.25u ng=1      $ long for the fall delay
-XMN2I P2D E2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2      $ 150 fF line plus feedback and DAC gates
-XMP2I P2D E2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      $ 2:1 for balanced edges
-XMN2J P2DB C2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2     $ 150 fF line plus DAC gate
-XMP2J P2DB C2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2     $ 2:1 for balanced edges
+XMN2I S2 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1     ; fast fall
+XMP2I S2 B2 VDD VDD sg13_lv_pmos w=0.5u l=0.4u ng=1      ; long for the rise delay
+XMN2J T2 S2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1     ; sharpens the slow edge, larger for the DAC fan-out
+XMP2J T2 S2 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1       ; 2:1 for equal edges
 
-* DAC select, DPB = NAND(P2D, D)
-XMN3A DPB P2D N3X VSS sg13_lv_nmos w=1.2u l=0.13u ng=1   $ series pair, 60 fF line
-XMN3B N3X D VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1     $ series pair, 60 fF line
-XMP3A DPB P2D VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1   $ parallel pull-up, 60 fF line
-XMP3B DPB D VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1     $ parallel pull-up, 60 fF line
-XMN3C DP DPB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1    $ 60 fF line
-XMP3C DP DPB VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1    $ 2:1 for balanced edges
+* phase 2 late lines
+XMN2K U2 T2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1     ; P2D and DAC NOR pre-driver
+XMP2K U2 T2 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1       ; 2:1 for equal edges
+XMN2L T2T VDD T2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1    ; delay match for the inverter
+XMP2L T2T VSS T2 VDD sg13_lv_pmos w=3u l=0.13u ng=1      ; delay match for the inverter
+XMN2M P2D U2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2      ; 150 fF line plus the feedback gate
+XMP2M P2D U2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      ; 2:1 for equal edges
+XMN2N P2DB T2T VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2    ; 150 fF line
+XMP2N P2DB T2T VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2    ; 2:1 for equal edges
 
-* DAC select, DN = NOR(P2DB, D)
-* NOR with P2DB gives P2D AND NOT D without an inverter on D.
-XMN4A DN P2DB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   $ parallel pull-down, 60 fF line
-XMN4B DN D VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1      $ parallel pull-down, 60 fF line
-XMP4A N4X D VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2     $ series pair, 60 fF line
-XMP4B DN P2DB N4X VDD sg13_lv_pmos w=2.4u l=0.13u ng=2   $ series pair, 60 fF line
-XMN4C DNB DN VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1    $ 60 fF line
-XMP4C DNB DN VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1    $ 2:1 for balanced edges
+* DAC select, one gate from U2 or T2T like the P2D lines, so all of them end together
+* D only moves while U2 is high and T2T is low, which holds every gate output.
+XMN3A DB D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1      ; local complement of D
+XMP3A DB D VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        ; 2:1 for equal edges
+XMN3B DP U2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1     ; DP = NOR(U2, DB), 60 fF line
+XMN3C DP DB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1     ; parallel pull-down
+XMP3B N3X DB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2      ; series pull-up
+XMP3C DP U2 N3X VDD sg13_lv_pmos w=3u l=0.13u ng=2       ; series pull-up, switching device at the output
+XMN3D DPB T2T N3Y VSS sg13_lv_nmos w=1.6u l=0.13u ng=1   ; DPB = NAND(T2T, D), switching device at the output
+XMN3E N3Y D VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1     ; series pull-down
+XMP3D DPB T2T VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1   ; parallel pull-up, 60 fF line
+XMP3E DPB D VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1     ; parallel pull-up
+XMN4B DN U2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1     ; DN = NOR(U2, D), 60 fF line
+XMN4C DN D VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1      ; parallel pull-down
+XMP4B N4X D VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2       ; series pull-up
+XMP4C DN U2 N4X VDD sg13_lv_pmos w=3u l=0.13u ng=2       ; series pull-up, switching device at the output
+XMN4D DNB T2T N4Y VSS sg13_lv_nmos w=1.6u l=0.13u ng=1   ; DNB = NAND(T2T, DB), switching device at the output
+XMN4E N4Y DB VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1    ; series pull-down
+XMP4D DNB T2T VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1   ; parallel pull-up, 60 fF line
+XMP4E DNB DB VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1    ; parallel pull-up
 
 * reset buffer
-XMN5A RSB RST VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1   $ 60 fF line
-XMP5A RSB RST VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1   $ 2:1 for balanced edges
-XMN5B RS RSB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1    $ 60 fF line
-XMP5B RS RSB VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1    $ 2:1 for balanced edges
+XMN5A RSB RST VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1   ; 60 fF line
+XMP5A RSB RST VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1   ; 2:1 for equal edges
+XMN5B RS RSB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1    ; 60 fF line
+XMP5B RS RSB VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1    ; 2:1 for equal edges
 
-* wire load estimates on internal nets
+* estimated wire loads
 CW1 CKB VSS 2f
 CW2 CK VSS 2f
-CW3 A1 VSS 2f
-CW4 B1 VSS 2f
-CW5 C1 VSS 2f
-CW6 E1 VSS 2f
-CW7 A2 VSS 2f
-CW8 B2 VSS 2f
-CW9 C2 VSS 2f
-CW10 E2 VSS 2f
+CW3 N1 VSS 1f
+CW4 M1 VSS 2f
+CW5 B1 VSS 3f
+CW6 M1T VSS 2f
+CW7 S1 VSS 1f
+CW8 T1 VSS 2f
+CW9 U1 VSS 2f
+CW10 T1T VSS 2f
+CW11 N2 VSS 1f
+CW12 M2 VSS 2f
+CW13 B2 VSS 2f
+CW14 M2T VSS 2f
+CW15 S2 VSS 1f
+CW16 T2 VSS 2f
+CW17 U2 VSS 3f
+CW18 T2T VSS 3f
+CW19 DB VSS 2f
 .ends clkgen

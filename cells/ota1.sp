@@ -1,4 +1,149 @@
-* placeholder
+* kemslewmod first OTA: PMOS-input folded cascode, SC CMFB, slew-rate enhancer with capacitive boost
 .subckt ota1 VDD VSS INP INN OUTP OUTN VCM IB IBS EN P1 P1B P2 P2B
-R1 INP INN 1k
-.ends
+
+* bias diodes
+XPB IB IB VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2         ; PMOS unit, 20 uA from IB
+XPM VBN IB VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2        ; one unit into the NMOS diode
+XNK VBN VCN NB VSS sg13_lv_nmos w=16u l=1u ng=4          ; cascoded like the sinks, so the CMFB level matches their drains
+XNB NB VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=4          ; NMOS unit is 8u/2u at 10 uA
+
+* NMOS cascode gate
+* The lower device runs in triode with its gate on VCN, so the folding nodes sit about
+* 0.2 V up, which leaves the sinks saturated at every corner.
+XPN VCN IB VDD VDD sg13_lv_pmos w=5u l=0.5u              ; half unit, 10 uA
+XNCD VCN VCN NX VSS sg13_lv_nmos w=8u l=1u ng=2          ; cascode density at 10 uA
+XNCX NX VCN VSS VSS sg13_lv_nmos w=1u l=1u               ; sets the folding-node level
+
+* PMOS cascode gate
+XNP VCP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=2           ; one NMOS unit, 10 uA
+XPCD VCP VCP PX VDD sg13_lv_pmos w=5u l=0.3u             ; cascode density at 10 uA
+XPCX PX VCP VDD VDD sg13_lv_pmos w=1.5u l=1u             ; sets the source drain level
+
+* tail and input pair
+XPT TAIL IB VDD VDD sg13_lv_pmos w=100u l=0.5u ng=20     ; ten units, 200 uA
+XM1 F1 INP TAIL VDD sg13_lv_pmos w=110u l=0.3u ng=16     ; weak inversion for gm, 0.3u for ro at 0.25 pF
+XM2 F2 INN TAIL VDD sg13_lv_pmos w=110u l=0.3u ng=16
+
+* folding sinks, fixed and CMFB-controlled parts
+XNF1 F1 VBN VSS VSS sg13_lv_nmos w=64u l=2u ng=16        ; eight units, 80 uA, 2u for ro
+XNF2 F2 VBN VSS VSS sg13_lv_nmos w=64u l=2u ng=16
+XNM1 F1 CMG VSS VSS sg13_lv_nmos w=32u l=2u ng=8         ; four units, 40 uA under CMFB
+XNM2 F2 CMG VSS VSS sg13_lv_nmos w=32u l=2u ng=8
+
+* folding-node clamps
+* A slewing step cuts one output branch off, and its folding node would rise to the tail.
+* Each PMOS in its own well starts to conduct near 0.45 V, so the node recovers sooner.
+XQ1 VSS VSS F1 F1 sg13_lv_pmos w=10u l=0.13u ng=2
+XQ2 VSS VSS F2 F2 sg13_lv_pmos w=10u l=0.13u ng=2
+
+* output branches, 20 uA each
+XNC1 OUTN VCN F1 VSS sg13_lv_nmos w=16u l=1u ng=4        ; 1u for gain, short enough for the folding pole
+XNC2 OUTP VCN F2 VSS sg13_lv_nmos w=16u l=1u ng=4
+XPC1 OUTN VCP D1 VDD sg13_lv_pmos w=10u l=0.3u ng=2
+XPC2 OUTP VCP D2 VDD sg13_lv_pmos w=10u l=0.3u ng=2
+XPS1 D1 IB VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2        ; one unit
+XPS2 D2 IB VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
+
+* switched-capacitor CMFB
+* The refresh capacitors sit across the outputs in p1, so int1's integrating phase does
+* not see them. VLGC is a plain wire that stab1 uses as its CM loop-gain break point.
+XCC1 OUTP CMC cap_cmim w=9.1u l=9.1u
+XCC2 OUTN CMC cap_cmim w=9.1u l=9.1u
+VLGC CMG CMC dc 0
+XCR1 RP1 RN1 cap_cmim w=9.1u l=9.1u
+XCR2 RP2 RN2 cap_cmim w=9.1u l=9.1u
+XSA1N OUTP P1 RP1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XSA1P OUTP P1B RP1 VDD sg13_lv_pmos w=1u l=0.13u
+XSB1N CMC P1 RN1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XSB1P CMC P1B RN1 VDD sg13_lv_pmos w=1u l=0.13u
+XSC1N VCM P2 RP1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XSC1P VCM P2B RP1 VDD sg13_lv_pmos w=1u l=0.13u
+XSD1N VBN P2 RN1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XSD1P VBN P2B RN1 VDD sg13_lv_pmos w=1u l=0.13u
+XSA2N OUTN P1 RP2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XSA2P OUTN P1B RP2 VDD sg13_lv_pmos w=1u l=0.13u
+XSB2N CMC P1 RN2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XSB2P CMC P1B RN2 VDD sg13_lv_pmos w=1u l=0.13u
+XSC2N VCM P2 RP2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XSC2P VCM P2B RP2 VDD sg13_lv_pmos w=1u l=0.13u
+XSD2N VBN P2 RN2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XSD2P VBN P2B RN2 VDD sg13_lv_pmos w=1u l=0.13u
+
+* enhancer bias and enable
+XEI ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XEJ ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSB IBS IBS VDD VDD sg13_lv_pmos w=2.5u l=0.5u           ; quarter unit, 5 uA from IBS
+XEP IBS EN VDD VDD sg13_lv_pmos w=1u l=0.13u             ; EN low turns the tails off
+XST1 S1 IBS VDD VDD sg13_lv_pmos w=2.5u l=0.5u           ; 5 uA, sinking half
+XST2 S2 IBS VDD VDD sg13_lv_pmos w=2.5u l=0.5u           ; 5 uA, sourcing half
+
+* boost capacitors
+* The tail node follows the lower input in a step, so the capacitor discharges through the
+* conducting device and charges the mirror gates far faster than the 5 uA tail could.
+XCB1 S1 VSS cap_cmim w=9.1u l=9.1u
+XCB2 S2 VSS cap_cmim w=9.1u l=9.1u
+
+* enhancer input pairs
+XSA A1 INN S1 VDD sg13_lv_pmos w=1u l=0.5u               ; strong inversion puts the threshold near the OTA's linear range
+XSAB A2 INP S1 VDD sg13_lv_pmos w=1u l=0.5u
+XSC B1 INN S2 VDD sg13_lv_pmos w=1u l=0.5u
+XSCB B2 INP S2 VDD sg13_lv_pmos w=1u l=0.5u
+
+* threshold sinks, 3/4 of the tail
+XTA1 A1 VBN VSS VSS sg13_lv_nmos w=3u l=2u
+XTA2 A2 VBN VSS VSS sg13_lv_nmos w=3u l=2u
+XTB1 B1 VBN VSS VSS sg13_lv_nmos w=3u l=2u
+XTB2 B2 VBN VSS VSS sg13_lv_nmos w=3u l=2u
+XEA1 A1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XEA2 A2 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XEB1 B1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XEB2 B2 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* sinking half, NMOS mirrors 1:50
+* VSK and VSR are plain wires that the settle bench reads as each half's output current.
+XDA1 A1 A1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDA2 A2 A2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XOA1 KN A1 VSS VSS sg13_lv_nmos w=25u l=0.13u ng=5
+XOA2 KP A2 VSS VSS sg13_lv_nmos w=25u l=0.13u ng=5
+VSKN OUTN KN dc 0
+VSKP OUTP KP dc 0
+
+* sourcing half, NMOS 1:10 into PMOS 1:10
+* XPU1 and XPU2 hold C1 and C2 at VDD until the NMOS mirror sinks more than 2 uA, so
+* the PMOS outputs cut off sharply at the end of slewing instead of leaking in subthreshold.
+XDB1 B1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDB2 B2 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNB1 C1 B1 VSS VSS sg13_lv_nmos w=5u l=0.13u
+XNB2 C2 B2 VSS VSS sg13_lv_nmos w=5u l=0.13u
+XPU1 C1 IBS VDD VDD sg13_lv_pmos w=1u l=0.5u
+XPU2 C2 IBS VDD VDD sg13_lv_pmos w=1u l=0.5u
+XPD1 C1 C1 VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPD2 C2 C2 VDD VDD sg13_lv_pmos w=2u l=0.13u
+XEC1 C1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XEC2 C2 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XOB1 RP C1 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
+XOB2 RN C2 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
+VSRP RP OUTP dc 0
+VSRN RN OUTN dc 0
+
+* estimated wire loads, with 10 fF bottom plates
+CW1 F1 VSS 5f
+CW2 F2 VSS 5f
+CW3 TAIL VSS 5f
+CW4 OUTP VSS 5f
+CW5 OUTN VSS 5f
+CW6 CMC VSS 22f
+CW7 RN1 VSS 12f
+CW8 RN2 VSS 12f
+CW9 VBN VSS 5f
+CW10 VCN VSS 3f
+CW11 VCP VSS 3f
+CW12 S1 VSS 3f
+CW13 S2 VSS 3f
+CW14 A1 VSS 2f
+CW15 A2 VSS 2f
+CW16 B1 VSS 2f
+CW17 B2 VSS 2f
+CW18 C1 VSS 2f
+CW19 C2 VSS 2f
+.ends ota1

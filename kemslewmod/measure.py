@@ -72,6 +72,31 @@ def settling_time(t, v, start, end, band):
     return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
 
 
+def recovery_time(t, v, start, end, band):
+    """Time from `start` until v stays within `band` of its value at `end`; 0 if it never leaves."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if band <= 0:
+        raise MeasurementError("band must be positive")
+    final = value_at(t, v, end)
+    inside = (t >= start) & (t <= end)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError("too few samples in the recovery window")
+    error = np.abs(v[inside] - final)
+    if np.all(error <= band):
+        return 0.0
+    return settling_time(t, v, start, end, band)
+
+
+def worst_at(t, values, when):
+    """The value of largest magnitude among every column of values at the times in when, with its sign."""
+    when = np.atleast_1d(np.asarray(when, dtype=float))
+    if when.size == 0:
+        raise MeasurementError("no sampling instants")
+    samples = np.concatenate([value_at(t, v, when) for v in values])
+    return float(samples[np.argmax(np.abs(samples))])
+
+
 # stability
 
 def phase_margin(frequency, loop_gain):

@@ -11,10 +11,12 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .waveform import MeasurementError, column, crossings, read_table, value_at
+from .waveform import MeasurementError, column, crossings, read_row, read_table, value_at
 
 WINDOW_CYCLES = 256
 STARTUP_BAND = 0.03
+SETTLE_BAND = 0.6e-3
+OP_LIMIT = 0.02
 
 
 def parameter(name):
@@ -67,7 +69,71 @@ def startup(directory):
     return {"cycles": cycles, "run_cycles": run_cycles}
 
 
-BENCHES = {"dc": dc, "startup": startup}
+def settle(directory):
+    table = read_table(directory / "settle.dat")
+    vdd = parameter("vdd")
+    t = column(table, "time")
+    clock = column(table, "v(clk)")
+    od = column(table, "od")
+    falls = crossings(t, clock, vdd / 2, -1)
+    rises = crossings(t, clock, vdd / 2, 1)
+    lows = [(fall, rises[rises > fall][0]) for fall in falls if np.any(rises > fall)]
+    if not lows:
+        raise MeasurementError("no complete integrating phase in the record")
+    start, end = max(lows, key=lambda low: low[1] - low[0])
+    after = falls[falls > end]
+    if after.size == 0:
+        raise MeasurementError("the record stops before the recovery phase ends")
+
+    window = (t >= start) & (t <= end)
+    cm = column(table, "cm")
+    p1_falls = crossings(t, column(table, "p1"), vdd / 2, -1)[1:]
+    return {
+        "t_settle_ns": measure.settling_time(t, od, start, end, SETTLE_BAND) * 1e9,
+        "step_v": float(value_at(t, od, end) - value_at(t, od, start)),
+        "cm_excursion_mv": float(np.max(np.abs(cm[window] - value_at(t, cm, start)))) * 1e3,
+        "isrc_peak_ua": float(np.max(column(table, "isrc")[window])) * 1e6,
+        "isnk_peak_ua": float(np.max(column(table, "isnk")[window])) * 1e6,
+        "p1_recovery_ns": measure.recovery_time(t, od, end, float(after[0]), SETTLE_BAND) * 1e9,
+        "sample_err_mv": abs(measure.worst_at(t, (column(table, "sp_err"), column(table, "sn_err")),
+                                              p1_falls)) * 1e3,
+    }
+
+
+def operating_point(path):
+    deviations = read_row(path, "dev")
+    worst = max(abs(value) for value in deviations.values())
+    if worst > OP_LIMIT:
+        off = ", ".join(f"{name} {value * 1e3:.1f} mV" for name, value in deviations.items())
+        raise MeasurementError(f"operating point off by more than {OP_LIMIT * 1e3:.0f} mV ({off})")
+    return worst * 1e3
+
+
+def loop_margin(path):
+    table = read_table(path)
+    return measure.phase_margin(column(table, "frequency"), column(table, "lg"))
+
+
+def stab1(directory):
+    figures = {"op_err_mv": operating_point(directory / "stab1_op.dat")}
+    for loop, name in (("dm", "pm_deg"), ("cm", "cm_pm_deg"), ("p1", "p1_pm_deg"), ("rst", "rst_pm_deg")):
+        figures[name] = loop_margin(directory / f"stab1_{loop}.dat")
+    return figures
+
+
+def stab2(directory):
+    figures = {"op_err_mv": operating_point(directory / "stab2_op.dat")}
+    for loop, name in (("dm", "pm_deg"), ("cm", "cm_pm_deg")):
+        figures[name] = loop_margin(directory / f"stab2_{loop}.dat")
+    return figures
+
+
+def psrr(directory):
+    return {"op_err_mv": operating_point(directory / "psrr_op.dat")}
+
+
+BENCHES = {"dc": dc, "startup": startup, "settle": settle, "stab1": stab1, "stab2": stab2,
+           "psrr": psrr}
 
 
 def main(argv):

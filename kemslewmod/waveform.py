@@ -45,6 +45,33 @@ def read_table(path):
     return table
 
 
+def read_row(path, prefix):
+    """Read the one-row table that ngspice's wrdata writes after an op.
+
+    Returns the values of every column whose name starts with prefix. ngspice
+    puts a scale column of its own first, which is skipped by the prefix.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such data file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise MeasurementError(f"{path}: {len(lines) - 1} data rows, one expected")
+    names = lines[0].split()
+    try:
+        values = [float(x) for x in lines[1].split()]
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable number ({error})") from None
+    if len(values) != len(names):
+        raise MeasurementError(f"{path}: the row does not match the {len(names)} column names")
+    row = {name: value for name, value in zip(names, values) if name.startswith(prefix)}
+    if not row:
+        raise MeasurementError(f"{path}: no column starts with {prefix!r}")
+    if not all(np.isfinite(value) for value in row.values()):
+        raise MeasurementError(f"{path}: non-finite values")
+    return row
+
+
 def column(table, name):
     if name not in table:
         raise MeasurementError(f"column {name!r} missing (have {sorted(table)})")

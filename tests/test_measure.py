@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from kemslewmod import measure
-from kemslewmod.waveform import MeasurementError, read_table
+from kemslewmod.waveform import MeasurementError, read_row, read_table
 
 
 # bitstream mean
@@ -130,6 +130,43 @@ def test_no_step_fails():
         measure.settling_time(t, np.zeros_like(t), 0.0, 10e-9, 1e-3)
 
 
+# recovery and worst sample
+
+def test_recovery_of_a_kick():
+    t, v = exponential_step(tau=1e-9, delay=2e-9, step=0.01)
+    expected = 2e-9 + 1e-9 * math.log(0.01 / 0.6e-3)
+    assert measure.recovery_time(t, v, 0.0, 40e-9, 0.6e-3) == pytest.approx(expected, rel=2e-3)
+    assert measure.recovery_time(t, v, 0.0, 40e-9, 0.3e-3) > expected + 0.6e-9
+
+
+def test_recovery_without_a_kick_is_zero():
+    t = np.linspace(0, 10e-9, 101)
+    assert measure.recovery_time(t, 0.3 + 1e-4 * np.sin(t / 1e-9), 0.0, 10e-9, 0.6e-3) == 0.0
+
+
+def test_recovery_still_moving_at_the_end_fails():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasurementError):
+        measure.recovery_time(t, t / 10e-9, 0.0, 10e-9 - 1e-12, 1e-3)
+
+
+def test_worst_sample_keeps_its_sign_in_either_column():
+    t = np.linspace(0, 4, 5)
+    small = np.array([0.0, 0.1, 0.0, 0.2, 0.0])
+    large = np.array([0.0, -0.3, 0.0, 0.1, 0.0])
+    assert measure.worst_at(t, (small, large), [1, 3]) == pytest.approx(-0.3)
+    assert measure.worst_at(t, (large, small), [1, 3]) == pytest.approx(-0.3)
+    assert measure.worst_at(t, (small, 2 * small), [3]) == pytest.approx(0.4)
+
+
+def test_worst_sample_outside_record_or_empty_fails():
+    t = np.linspace(0, 4, 5)
+    with pytest.raises(MeasurementError):
+        measure.worst_at(t, (t,), [5.0])
+    with pytest.raises(MeasurementError):
+        measure.worst_at(t, (t,), [])
+
+
 # phase margin
 
 def two_pole_loop(a0=1000.0, p1=1e4, p2=1e7, points=400):
@@ -246,3 +283,20 @@ def test_read_table_missing_or_garbled_fails(tmp_path):
     path.write_text(" time v(a)\n 0 1 2\n 1 2 3\n 2 3 4\n")
     with pytest.raises(MeasurementError):
         read_table(path)
+
+
+def test_read_row_takes_the_prefixed_columns(tmp_path):
+    path = tmp_path / "op.dat"
+    path.write_text(" v(a) dev_cm dev_dm\n 1.0e+00 2.0e-03 -5.0e-03\n")
+    assert read_row(path, "dev") == {"dev_cm": pytest.approx(2e-3), "dev_dm": pytest.approx(-5e-3)}
+
+
+def test_read_row_missing_garbled_or_long_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_row(tmp_path / "none.dat", "dev")
+    path = tmp_path / "op.dat"
+    for text in (" v(a) dev1\n 1 x\n", " v(a) dev1\n 1 2\n 3 4\n", " v(a) dev1\n 1\n",
+                 " v(a) other\n 1 2\n", " v(a) dev1\n 1 nan\n"):
+        path.write_text(text)
+        with pytest.raises(MeasurementError):
+            read_row(path, "dev")

@@ -1,0 +1,111 @@
+import math
+
+import numpy as np
+import pytest
+
+from kemslewmod import post
+from kemslewmod.waveform import MeasurementError
+
+
+def write_table(path, names, columns):
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+
+# settle
+
+def settle_record(tau=1e-9, kick=5e-3, sink=600e-6, source=550e-6, sample_error=(2e-5, -4e-5)):
+    """Two normal cycles, a 50 ns integrating phase with a 0.6 V step, then p1 and one more fall."""
+    vdd = 1.2
+    t = np.linspace(0, 120e-9, 120001)
+    start, end = 37.5e-9, 87.5e-9
+    clock = np.full_like(t, vdd)
+    for fall, rise in ((12.5e-9, 25e-9), (start, end), (100e-9, 120e-9 + 1)):
+        clock[(t >= fall) & (t < rise)] = 0.0
+    od = np.where(t < start, -0.3, 0.3 - 0.6 * np.exp(-(t - start) / tau))
+    od = od + np.where(t > end, kick * np.exp(-(t - end) / 1e-9), 0.0)
+    cm = 0.6 - np.where((t > start) & (t < start + 2e-9), 0.02, 0.0)
+    pulse = (t > start) & (t < start + 2e-9)
+    p1 = clock.copy()
+    sp_err = np.zeros_like(t)
+    sn_err = np.zeros_like(t)
+    sp_err[(t > 30e-9) & (t < 40e-9)] = sample_error[0]
+    sn_err[(t > 30e-9) & (t < 40e-9)] = sample_error[1]
+    names = ["time", "v(clk)", "od", "cm", "isrc", "isnk", "p1", "sp_err", "sn_err"]
+    return names, [t, clock, od, cm, source * pulse, sink * pulse, p1, sp_err, sn_err]
+
+
+def test_settle_figures(tmp_path, corner):
+    names, columns = settle_record()
+    write_table(tmp_path / "settle.dat", names, columns)
+    figures = post.settle(tmp_path)
+    assert figures["t_settle_ns"] == pytest.approx(math.log(1000), rel=2e-3)
+    assert figures["step_v"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["cm_excursion_mv"] == pytest.approx(20)
+    assert figures["isrc_peak_ua"] == pytest.approx(550)
+    assert figures["isnk_peak_ua"] == pytest.approx(600)
+    assert figures["p1_recovery_ns"] == pytest.approx(math.log(5e-3 / 0.6e-3), rel=5e-3)
+    assert figures["sample_err_mv"] == pytest.approx(0.04)
+
+
+def test_settle_catches_a_slower_step_and_swapped_halves(tmp_path, corner):
+    names, columns = settle_record(tau=2e-9, sink=550e-6, source=600e-6, sample_error=(-6e-5, 1e-5))
+    write_table(tmp_path / "settle.dat", names, columns)
+    figures = post.settle(tmp_path)
+    assert figures["t_settle_ns"] == pytest.approx(2 * math.log(1000), rel=2e-3)
+    assert figures["isrc_peak_ua"] == pytest.approx(600)
+    assert figures["isnk_peak_ua"] == pytest.approx(550)
+    assert figures["sample_err_mv"] == pytest.approx(0.06)
+
+
+def test_settle_missing_column_or_file_fails(tmp_path, corner):
+    with pytest.raises(MeasurementError):
+        post.settle(tmp_path)
+    names, columns = settle_record()
+    write_table(tmp_path / "settle.dat", names[:-1], columns[:-1])
+    with pytest.raises(MeasurementError):
+        post.settle(tmp_path)
+
+
+# stability
+
+def write_loop(path, a0=1000.0, poles=(1e4, 1e7)):
+    frequency = np.logspace(2, 10, 161)
+    s = 1j * frequency
+    loop = a0 / ((1 + s / poles[0]) * (1 + s / poles[1]))
+    write_table(path, ["frequency", "lg", "lg"], [frequency, loop.real, loop.imag])
+
+
+def test_stab2_reports_both_loops(tmp_path):
+    write_loop(tmp_path / "stab2_dm.dat")
+    write_loop(tmp_path / "stab2_cm.dat", poles=(1e4, 1e6))
+    (tmp_path / "stab2_op.dat").write_text(" a dev_cm dev_dm\n 1 0.004 -0.012\n")
+    figures = post.stab2(tmp_path)
+    assert figures["op_err_mv"] == pytest.approx(12)
+    assert figures["pm_deg"] == pytest.approx(180 - 90 - math.degrees(math.atan(0.786)), abs=1)
+    assert figures["cm_pm_deg"] == pytest.approx(180 - 90 - math.degrees(math.atan(3.16)), abs=1)
+
+
+def test_stab_operating_point_off_fails(tmp_path):
+    write_loop(tmp_path / "stab2_dm.dat")
+    write_loop(tmp_path / "stab2_cm.dat")
+    (tmp_path / "stab2_op.dat").write_text(" a dev_cm dev_dm\n 1 0.004 -0.025\n")
+    with pytest.raises(MeasurementError):
+        post.stab2(tmp_path)
+
+
+def test_stab1_needs_every_loop(tmp_path):
+    for loop in ("dm", "cm", "p1"):
+        write_loop(tmp_path / f"stab1_{loop}.dat")
+    (tmp_path / "stab1_op.dat").write_text(" a dev_cm\n 1 0.001\n")
+    with pytest.raises(MeasurementError):
+        post.stab1(tmp_path)
+    write_loop(tmp_path / "stab1_rst.dat", poles=(1e4, 1e6))
+    figures = post.stab1(tmp_path)
+    assert figures["rst_pm_deg"] < figures["pm_deg"]
