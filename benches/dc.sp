@@ -47,12 +47,20 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi iref clk slow sre_en rst dout doutb ke
 CDO dout 0 5f
 CDB doutb 0 5f
 
-.save v(clk) v(dout) v(rst) vvdd#branch
+* The loop needs the bitstream, not 0.01% waveforms, and the looser tolerance
+* halves the run time.
+.options reltol=1e-3
+
+.save v(clk) v(dout) v(rst) vvdd#branch v(vcmi)
++ v(xdut.xint1.ainp) v(xdut.xint1.ainn) v(xdut.xint2.ainp) v(xdut.xint2.ainn)
 .tran 0.1n {tstop} 0 {period / 50}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata dc.dat v(clk) v(dout) v(rst) i(vvdd)
+* OTA input common modes against VCMI
+let cmi1 = (v(xdut.xint1.ainp) + v(xdut.xint1.ainn)) / 2 - v(vcmi)
+let cmi2 = (v(xdut.xint2.ainp) + v(xdut.xint2.ainn)) / 2 - v(vcmi)
+wrdata dc.dat v(clk) v(dout) v(rst) i(vvdd) cmi1 cmi2
 .endc
 .end

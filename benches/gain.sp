@@ -70,8 +70,8 @@ VHN hn nx {vcm - vcmi}
 EHN nx xint1.gn vx 0 -0.5
 
 * CMFB sense capacitors hold VCM - VBN against the output average
-RKP o1p km 1g noisy=0
-RKN o1n km 1g noisy=0
+RKP o1p km 100meg noisy=0
+RKN o1n km 100meg noisy=0
 VKM km xint1.xota.cmc 0
 
 * DC closure of int2
@@ -86,7 +86,7 @@ VKM2 km2 xint2.xamp.cmd 0
 
 .control
 op
-let vk = v(vcm) - v(xint1.xota.vbn)
+let vk = v(vcm) - v(xint1.xota.vbc)
 alter vkm dc = $&vk
 let vk2 = v(vcm) - v(xint2.xamp.vbn)
 alter vkm2 dc = $&vk2
@@ -102,7 +102,7 @@ let offgrid = (abs(dev_ocm) gt 0.02) + (abs(dev_od) gt 0.02) + (abs(dev_icm) gt 
 set opoff = "$&offgrid"
 
 * incremental gain against the output level
-dc vx -0.9 0.9 5m
+dc vx -1.3 1.3 5m
 let od = v(o1p) - v(o1n)
 let vid = v(xint1.ainp) - v(xint1.ainn)
 let gain = deriv(od) / deriv(vid)

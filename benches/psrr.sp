@@ -5,7 +5,7 @@
 .param vcm = {vdd / 2}
 .param vcmi = {vcm - 0.3}
 .param lci = 1e6
-.param rcm = 1g
+.param rcm = 100meg
 
 * supply and bias
 VVDD vdd 0 dc {vdd} ac 1
@@ -80,7 +80,7 @@ set wr_singlescale
 set wr_vecnames
 foreach run 0 1
   op
-  let vk = v(vcm) - v(xint1.xota.vbn)
+  let vk = v(vcm) - v(xint1.xota.vbc)
   alter vkm dc = $&vk
   let vk2 = v(vcm) - v(xint2.xamp.vbn)
   alter vkm2 dc = $&vk2
@@ -107,8 +107,8 @@ foreach run 0 1
   * the same closure ten times weaker
   alter lhp = 1e7
   alter lhn = 1e7
-  alter rkp = 10g
-  alter rkn = 10g
+  alter rkp = 1g
+  alter rkn = 1g
 end
 .endc
 .end

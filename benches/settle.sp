@@ -11,7 +11,9 @@
 .param tend = {tstep + stretch + half + 2n}
 
 * supply and bias reference
-VVDD vdd 0 {vdd}
+* The supply ramps up in the first 20 ns. A full-supply operating point of this deck does
+* not always converge at ss_cold, while the ramp starts from a trivial one.
+VVDD vdd 0 pwl(0 0 20n {vdd})
 IREF vdd iref 10u
 RREF vdd iref 10meg
 
@@ -78,8 +80,6 @@ VTE tlast 0 {tstep + stretch - 1n}
 
 .save v(tfall) v(tlast) v(clk) v(o1p) v(o1n) v(p1) v(vcmi) v(vinp) v(vinn) v(xint1.tp) v(xint1.bp) v(xint1.tn) v(xint1.bn)
 .save v.xint1.xota.vsrp#branch v.xint1.xota.vsrn#branch v.xint1.xota.vskp#branch v.xint1.xota.vskn#branch
-* A shunt on every node lets the operating point converge with the floating SC nodes.
-.option rshunt=1e12
 .tran 0.1n {tend} 0 {period / 100}
 .control
 set wr_singlescale

@@ -5,7 +5,7 @@
 .param vcm = {vdd / 2}
 .param vcmi = {vcm - 0.3}
 .param lci = 1e6
-.param rcm = 1g
+.param rcm = 100meg
 
 * supply and bias
 VVDD vdd 0 {vdd}
@@ -146,7 +146,7 @@ foreach run 0 1
 
     * sense capacitor voltages from the bias of this state
     op
-    let vk = v(vcm) - v(xint1.xota.vbn)
+    let vk = v(vcm) - v(xint1.xota.vbc)
     alter vkm dc = $&vk
     let vk2 = v(vcm) - v(xint2.xamp.vbn)
     alter vkm2 dc = $&vk2
@@ -294,8 +294,8 @@ foreach run 0 1
   end
   alter lhp = 1e7
   alter lhn = 1e7
-  alter rkp = 10g
-  alter rkn = 10g
+  alter rkp = 1g
+  alter rkn = 1g
 end
 .endc
 .end

@@ -62,7 +62,8 @@ xcomp vdd 0 o2p o2n pc q qb comp
 * DC closure
 * Each Ci and each CMFB sense capacitor gets a resistor in series with the voltage that the
 * clocked circuit keeps on it, so the operating point is the clocked steady state with no
-* differential charge. The CMFB pair is lower in value because the CM gates leak a few pA.
+* differential charge. The resistors are 100 Mohm and 10 Mohm rather than 10 Gohm, because
+* the input pair's gate leakage (up to 35 pA at ff_cold) would move the virtual grounds by I*R.
 RHP o2p hp {rci} noisy=0
 VHP hp xdut.vgp {vcm - vcmi}
 RHN o2n hn {rci} noisy=0
@@ -81,7 +82,6 @@ ICM 0 xdut.xamp.cmc dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-let vk = 0
 let runs = 0
 
 * two passes: the closure as drawn, then ten times higher
@@ -123,6 +123,7 @@ while runs < 2
   alter @idn[acmag] = 0
   let dv1 = {$first}.dv1
   let di1 = {$first}.di1
+  * Tian's double injection, L with the closed loop as 1/(1+L)
   let lg = -1 / (1 - 1 / (2 * (dv1 * di2 - di1 * dv2) + dv1 - di2))
   let lgdb = db(lg)
   let lgph = 180 / pi * cph(lg)

@@ -41,6 +41,9 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi iref clk slow sre_en rst dout doutb ke
 CDO dout 0 5f
 CDB doutb 0 5f
 
+* Common modes within 30 mV need no 0.01% waveforms, so the looser tolerance serves.
+.options reltol=1e-3
+
 .save v(vdd) v(clk) v(vcm) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 .tran 0.1n {tstop} 0 {period / 50}
 .control

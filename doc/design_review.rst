@@ -88,7 +88,7 @@ configuration, and a goal or row that misses is listed in ``signoff/pending``.
      - In RST each OTA input is switched to VCMI and OUTP is shorted to
        OUTN, so Ci keeps its common-mode charge.
      - dc bench prints each OTA's input common mode at RST release
-       (``vin1_err_mv``, ``vin2_err_mv``).
+       (``cmi1_mv`` and ``cmi2_mv``, goals: within 10 mV).
    * - R9
      - In p1 the feedback factor rises from 0.59 to 0.83 (1.0 in reset), so
        60° in p2 can become 41° to 44°. Int2's sampling kick fires the

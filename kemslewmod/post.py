@@ -43,7 +43,9 @@ def dc(directory):
                                       vdd, release, WINDOW_CYCLES)
     mean = measure.bitstream_mean(bits)
     power = measure.average_power(t, -column(table, "i(vvdd)"), vdd, times[0], times[-1])
-    return {"mean": mean, "mean_err": mean - xin, "power_mw": power * 1e3}
+    return {"mean": mean, "mean_err": mean - xin, "power_mw": power * 1e3,
+            "cmi1_mv": float(value_at(t, column(table, "cmi1"), release)) * 1e3,
+            "cmi2_mv": float(value_at(t, column(table, "cmi2"), release)) * 1e3}
 
 
 def startup(directory):
