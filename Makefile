@@ -7,7 +7,7 @@ CORNER ?= tt
 XIN ?= 0.3
 SLOW ?= 0
 
-.PHONY: test pytest signoff pending sim timing clean
+.PHONY: test pytest signoff pending sim timing plots clean
 
 test: pytest signoff pending
 
@@ -40,3 +40,5 @@ timing:
 
 clean:
 	rm -rf build
+plots:
+	$(PYTHON) -m kemslewmod.plots

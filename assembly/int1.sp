@@ -63,8 +63,10 @@ XS3NP BN DNB VREFP VDD sg13_lv_pmos w=16u l=0.13u ng=4
 * reset, inputs to VCMI and outputs shorted so Ci keeps its common-mode charge
 XR1P GP RS VCMI VSS sg13_lv_nmos w=2u l=0.13u
 XR1N GN RS VCMI VSS sg13_lv_nmos w=2u l=0.13u
-XR2N O1P RS O1N VSS sg13_lv_nmos w=2u l=0.13u
-XR2P O1P RSB O1N VDD sg13_lv_pmos w=4u l=0.13u
+* The output short is wide because at 1.08 V and -40 C both halves of a mid-rail
+* transmission gate are near threshold.
+XR2N O1P RS O1N VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XR2P O1P RSB O1N VDD sg13_lv_pmos w=16u l=0.13u ng=4
 
 * estimated wire loads, bottom plates at 8%
 CW1 TP VSS 3f

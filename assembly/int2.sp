@@ -27,7 +27,8 @@ XTN2 TOPN P2 VGN VSS sg13_lv_nmos w=2u l=0.13u
 
 * bottom plates in p1
 * These pass mid-rail levels, where both devices are barely on at ss_cold and 1.08 V.
-* 6u/12u is about 14 kohm there, 2 ns with the unit capacitor in the 11 ns phase.
+* 6u/12u is about 14 kohm exactly at mid-rail there, and the plates still track to 0.2 mV
+* by the end of p1.
 XSP1 BSP P1D O1P VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XSP2 BSP P1DB O1P VDD sg13_lv_pmos w=12u l=0.13u ng=4
 XSN1 BSN P1D O1N VSS sg13_lv_nmos w=6u l=0.13u ng=2
@@ -48,8 +49,8 @@ XRN3 BSN DN VREFP VSS sg13_lv_nmos w=1u l=0.13u
 XRN4 BSN DNB VREFP VDD sg13_lv_pmos w=4u l=0.13u
 
 * feed-in bottoms shorted in p2
-XFS1 BFP P2D BFN VSS sg13_lv_nmos w=6u l=0.13u ng=2      ; mid-rail, as the p1 gates
-XFS2 BFP P2DB BFN VDD sg13_lv_pmos w=12u l=0.13u ng=4
+XFS1 BFP P2D BFN VSS sg13_lv_nmos w=12u l=0.13u ng=4     ; mid-rail and inside the p2 loop, twice the p1 gates
+XFS2 BFP P2DB BFN VDD sg13_lv_pmos w=24u l=0.13u ng=8
 
 * reset
 XZP VGP RS VCMI VSS sg13_lv_nmos w=2u l=0.13u           ; absorbs the p2 charge while reset

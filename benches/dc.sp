@@ -51,6 +51,10 @@ CDB doutb 0 5f
 * halves the run time.
 .options reltol=1e-3
 
+* Without a tiny shunt on every node the operating point of the whole modulator
+* fails at ss_cold (trouble with node iref), even though the circuit is fine.
+.options rshunt=1e13
+
 .save v(clk) v(dout) v(rst) vvdd#branch v(vcmi)
 + v(xdut.xint1.ainp) v(xdut.xint1.ainn) v(xdut.xint2.ainp) v(xdut.xint2.ainn)
 .tran 0.1n {tstop} 0 {period / 50}

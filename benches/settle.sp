@@ -4,7 +4,7 @@
 
 .param period = {slow > 0.5 ? 200n : 25n}
 .param half = {period / 2}
-.param stretch = {max(half, 50n)}
+.param stretch = {half + 40n}
 .param vcm = {vdd / 2}
 .param release = {7.75 * period}
 .param tstep = {9 * period}

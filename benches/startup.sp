@@ -44,6 +44,10 @@ CDB doutb 0 5f
 * Common modes within 30 mV need no 0.01% waveforms, so the looser tolerance serves.
 .options reltol=1e-3
 
+* Without a tiny shunt on every node the operating point of the whole modulator
+* fails at ss_cold (trouble with node iref), even though the circuit is fine.
+.options rshunt=1e13
+
 .save v(vdd) v(clk) v(vcm) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 .tran 0.1n {tstop} 0 {period / 50}
 .control

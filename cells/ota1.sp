@@ -2,33 +2,40 @@
 .subckt ota1 VDD VSS INP INN OUTP OUTN VCM IB IBS EN P1 P1B P2 P2B
 
 * bias diodes
-XPB IB IB VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2         ; PMOS unit, 20 uA from IB
-XPM VBN IB VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2        ; one unit into the NMOS diode
+XPB IB IB VDD VDD sg13_lv_pmos w=20u l=1u ng=4           ; PMOS unit is 20u/1u, 20 uA from IB
+XPM VBN IB VDD VDD sg13_lv_pmos w=20u l=1u ng=4          ; one unit into the NMOS diode
 XNK VBN VCN NB VSS sg13_lv_nmos w=16u l=1u ng=4          ; cascoded like the sinks, so the CMFB level matches their drains
 XNB NB VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=4          ; NMOS unit is 8u/2u at 10 uA
+
+* CMFB reference
+* The CMFB devices are short, so their gates load the sense capacitors little, and they
+* get a replica diode of their own as the level that the switched capacitors refresh.
+XPR VBC IB VDD VDD sg13_lv_pmos w=20u l=1u ng=4          ; one unit
+XNKR VBC VCN NR VSS sg13_lv_nmos w=16u l=1u ng=4         ; cascoded like the sinks
+XNBR NR VBC VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2        ; CMFB unit is 2u/0.5u at 10 uA
 
 * NMOS cascode gate
 * The lower device runs in triode with its gate on VCN, so the folding nodes sit about
 * 0.2 V up, which leaves the sinks saturated at every corner.
-XPN VCN IB VDD VDD sg13_lv_pmos w=5u l=0.5u              ; half unit, 10 uA
+XPN VCN IB VDD VDD sg13_lv_pmos w=10u l=1u ng=2          ; half unit, 10 uA
 XNCD VCN VCN NX VSS sg13_lv_nmos w=8u l=1u ng=2          ; cascode density at 10 uA
 XNCX NX VCN VSS VSS sg13_lv_nmos w=1u l=1u               ; sets the folding-node level
 
 * PMOS cascode gate
-XNP VCP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=2           ; one NMOS unit, 10 uA
+XNP VCP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=2          ; one NMOS unit, 10 uA
 XPCD VCP VCP PX VDD sg13_lv_pmos w=5u l=0.3u             ; cascode density at 10 uA
 XPCX PX VCP VDD VDD sg13_lv_pmos w=1.5u l=1u             ; sets the source drain level
 
 * tail and input pair
-XPT TAIL IB VDD VDD sg13_lv_pmos w=100u l=0.5u ng=20     ; ten units, 200 uA
+XPT TAIL IB VDD VDD sg13_lv_pmos w=260u l=1u ng=52      ; 13 units, 260 uA for the settling time
 XM1 F1 INP TAIL VDD sg13_lv_pmos w=110u l=0.3u ng=16     ; weak inversion for gm, 0.3u for ro at 0.25 pF
 XM2 F2 INN TAIL VDD sg13_lv_pmos w=110u l=0.3u ng=16
 
 * folding sinks, fixed and CMFB-controlled parts
-XNF1 F1 VBN VSS VSS sg13_lv_nmos w=64u l=2u ng=16        ; eight units, 80 uA, 2u for ro
-XNF2 F2 VBN VSS VSS sg13_lv_nmos w=64u l=2u ng=16
-XNM1 F1 CMG VSS VSS sg13_lv_nmos w=32u l=2u ng=8         ; four units, 40 uA under CMFB
-XNM2 F2 CMG VSS VSS sg13_lv_nmos w=32u l=2u ng=8
+XNF1 F1 VBN VSS VSS sg13_lv_nmos w=80u l=2u ng=20        ; ten units, 100 uA, 2u for ro
+XNF2 F2 VBN VSS VSS sg13_lv_nmos w=80u l=2u ng=20
+XNM1 F1 CMG VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4         ; four CMFB units, near 50 uA in operation
+XNM2 F2 CMG VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4
 
 * folding-node clamps
 * A slewing step cuts one output branch off, and its folding node would rise to the tail.
@@ -41,8 +48,8 @@ XNC1 OUTN VCN F1 VSS sg13_lv_nmos w=16u l=1u ng=4        ; 1u for gain, short en
 XNC2 OUTP VCN F2 VSS sg13_lv_nmos w=16u l=1u ng=4
 XPC1 OUTN VCP D1 VDD sg13_lv_pmos w=10u l=0.3u ng=2
 XPC2 OUTP VCP D2 VDD sg13_lv_pmos w=10u l=0.3u ng=2
-XPS1 D1 IB VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2        ; one unit
-XPS2 D2 IB VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
+XPS1 D1 IB VDD VDD sg13_lv_pmos w=20u l=1u ng=4          ; one unit
+XPS2 D2 IB VDD VDD sg13_lv_pmos w=20u l=1u ng=4
 
 * switched-capacitor CMFB
 * The refresh capacitors sit across the outputs in p1, so int1's integrating phase does
@@ -58,21 +65,21 @@ XSB1N CMC P1 RN1 VSS sg13_lv_nmos w=0.5u l=0.13u
 XSB1P CMC P1B RN1 VDD sg13_lv_pmos w=1u l=0.13u
 XSC1N VCM P2 RP1 VSS sg13_lv_nmos w=0.5u l=0.13u
 XSC1P VCM P2B RP1 VDD sg13_lv_pmos w=1u l=0.13u
-XSD1N VBN P2 RN1 VSS sg13_lv_nmos w=0.5u l=0.13u
-XSD1P VBN P2B RN1 VDD sg13_lv_pmos w=1u l=0.13u
+XSD1N VBC P2 RN1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XSD1P VBC P2B RN1 VDD sg13_lv_pmos w=1u l=0.13u
 XSA2N OUTN P1 RP2 VSS sg13_lv_nmos w=0.5u l=0.13u
 XSA2P OUTN P1B RP2 VDD sg13_lv_pmos w=1u l=0.13u
 XSB2N CMC P1 RN2 VSS sg13_lv_nmos w=0.5u l=0.13u
 XSB2P CMC P1B RN2 VDD sg13_lv_pmos w=1u l=0.13u
 XSC2N VCM P2 RP2 VSS sg13_lv_nmos w=0.5u l=0.13u
 XSC2P VCM P2B RP2 VDD sg13_lv_pmos w=1u l=0.13u
-XSD2N VBN P2 RN2 VSS sg13_lv_nmos w=0.5u l=0.13u
-XSD2P VBN P2B RN2 VDD sg13_lv_pmos w=1u l=0.13u
+XSD2N VBC P2 RN2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XSD2P VBC P2B RN2 VDD sg13_lv_pmos w=1u l=0.13u
 
 * enhancer bias and enable
 XEI ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XEJ ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
-XSB IBS IBS VDD VDD sg13_lv_pmos w=2.5u l=0.5u           ; quarter unit, 5 uA from IBS
+XSB IBS IBS VDD VDD sg13_lv_pmos w=2.5u l=0.5u           ; 5 uA from IBS
 XEP IBS EN VDD VDD sg13_lv_pmos w=1u l=0.13u             ; EN low turns the tails off
 XST1 S1 IBS VDD VDD sg13_lv_pmos w=2.5u l=0.5u           ; 5 uA, sinking half
 XST2 S2 IBS VDD VDD sg13_lv_pmos w=2.5u l=0.5u           ; 5 uA, sourcing half
@@ -84,16 +91,16 @@ XCB1 S1 VSS cap_cmim w=9.1u l=9.1u
 XCB2 S2 VSS cap_cmim w=9.1u l=9.1u
 
 * enhancer input pairs
-XSA A1 INN S1 VDD sg13_lv_pmos w=1u l=0.5u               ; strong inversion puts the threshold near the OTA's linear range
-XSAB A2 INP S1 VDD sg13_lv_pmos w=1u l=0.5u
-XSC B1 INN S2 VDD sg13_lv_pmos w=1u l=0.5u
-XSCB B2 INP S2 VDD sg13_lv_pmos w=1u l=0.5u
+XSA A1 INN S1 VDD sg13_lv_pmos w=3u l=0.5u               ; moderate inversion puts the threshold inside the OTA's linear range
+XSAB A2 INP S1 VDD sg13_lv_pmos w=3u l=0.5u
+XSC B1 INN S2 VDD sg13_lv_pmos w=3u l=0.5u
+XSCB B2 INP S2 VDD sg13_lv_pmos w=3u l=0.5u
 
-* threshold sinks, 3/4 of the tail
-XTA1 A1 VBN VSS VSS sg13_lv_nmos w=3u l=2u
-XTA2 A2 VBN VSS VSS sg13_lv_nmos w=3u l=2u
-XTB1 B1 VBN VSS VSS sg13_lv_nmos w=3u l=2u
-XTB2 B2 VBN VSS VSS sg13_lv_nmos w=3u l=2u
+* threshold sinks, 0.8 of the tail
+XTA1 A1 VBN VSS VSS sg13_lv_nmos w=3.2u l=2u             ; 4 uA
+XTA2 A2 VBN VSS VSS sg13_lv_nmos w=3.2u l=2u
+XTB1 B1 VBN VSS VSS sg13_lv_nmos w=3.2u l=2u
+XTB2 B2 VBN VSS VSS sg13_lv_nmos w=3.2u l=2u
 XEA1 A1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XEA2 A2 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XEB1 B1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -108,15 +115,15 @@ XOA2 KP A2 VSS VSS sg13_lv_nmos w=25u l=0.13u ng=5
 VSKN OUTN KN dc 0
 VSKP OUTP KP dc 0
 
-* sourcing half, NMOS 1:10 into PMOS 1:10
-* XPU1 and XPU2 hold C1 and C2 at VDD until the NMOS mirror sinks more than 2 uA, so
+* sourcing half, NMOS 1:20 into PMOS 1:10
+* XPU1 and XPU2 hold C1 and C2 at VDD until the NMOS mirror sinks more than 8 uA, so
 * the PMOS outputs cut off sharply at the end of slewing instead of leaking in subthreshold.
 XDB1 B1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XDB2 B2 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XNB1 C1 B1 VSS VSS sg13_lv_nmos w=5u l=0.13u
-XNB2 C2 B2 VSS VSS sg13_lv_nmos w=5u l=0.13u
-XPU1 C1 IBS VDD VDD sg13_lv_pmos w=1u l=0.5u
-XPU2 C2 IBS VDD VDD sg13_lv_pmos w=1u l=0.5u
+XNB1 C1 B1 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XNB2 C2 B2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XPU1 C1 IBS VDD VDD sg13_lv_pmos w=4u l=0.5u
+XPU2 C2 IBS VDD VDD sg13_lv_pmos w=4u l=0.5u
 XPD1 C1 C1 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XPD2 C2 C2 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XEC1 C1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -146,4 +153,5 @@ CW16 B1 VSS 2f
 CW17 B2 VSS 2f
 CW18 C1 VSS 2f
 CW19 C2 VSS 2f
+CW20 VBC VSS 5f
 .ends ota1

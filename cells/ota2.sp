@@ -3,7 +3,7 @@
 
 * PMOS bias, 2.5 uA a 4u/1u unit
 XPB IB IB VDD VDD sg13_lv_pmos w=16u l=1u ng=4           ; master diode, 4 units for IB
-XPT TAIL IB VDD VDD sg13_lv_pmos w=80u l=1u ng=20       ; 20 units, 50 uA tail
+XPT TAIL IB VDD VDD sg13_lv_pmos w=112u l=1u ng=28       ; 28 units, 70 uA tail
 XPF1 VBN IB VDD VDD sg13_lv_pmos w=4u l=1u ng=1         ; 1 unit feeds the NMOS bias
 XPF2 VCN IB VDD VDD sg13_lv_pmos w=4u l=1u ng=1         ; 1 unit feeds the NMOS cascode bias
 
@@ -21,18 +21,18 @@ XPA VCP VCP XP VDD sg13_lv_pmos w=2.4u l=0.3u ng=1      ; cascode density
 XPW XP VCP VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1         ; about 10 times weaker
 
 * input pair
-XIP FOLDN INP TAIL VDD sg13_lv_pmos w=24u l=0.2u ng=12    ; wide for weak-inversion gm
-XIN FOLDP INN TAIL VDD sg13_lv_pmos w=24u l=0.2u ng=12
+XIP FOLDN INP TAIL VDD sg13_lv_pmos w=56u l=0.2u ng=28    ; wide for weak-inversion gm
+XIN FOLDP INN TAIL VDD sg13_lv_pmos w=56u l=0.2u ng=28
 
 * folded branches
-XSP FOLDP CMC VSS VSS sg13_lv_nmos w=40u l=1u ng=20      ; 20 units, 50 uA, long for output resistance
-XSN FOLDN CMC VSS VSS sg13_lv_nmos w=40u l=1u ng=20
-XKP OUTP VCN FOLDP VSS sg13_lv_nmos w=24u l=0.5u ng=12   ; L for gain, the folding pole stays far out
-XKN OUTN VCN FOLDN VSS sg13_lv_nmos w=24u l=0.5u ng=12
-XQP OUTP VCP UPP VDD sg13_lv_pmos w=24u l=0.3u ng=12
-XQN OUTN VCP UPN VDD sg13_lv_pmos w=24u l=0.3u ng=12
-XUP UPP IB VDD VDD sg13_lv_pmos w=40u l=1u ng=10        ; 10 units, half the tail, for full slewing
-XUN UPN IB VDD VDD sg13_lv_pmos w=40u l=1u ng=10
+XSP FOLDP CMC VSS VSS sg13_lv_nmos w=56u l=1u ng=28      ; 28 units, 70 uA, long for output resistance
+XSN FOLDN CMC VSS VSS sg13_lv_nmos w=56u l=1u ng=28
+XKP OUTP VCN FOLDP VSS sg13_lv_nmos w=34u l=0.5u ng=17   ; L for gain, the folding pole stays far out
+XKN OUTN VCN FOLDN VSS sg13_lv_nmos w=34u l=0.5u ng=17
+XQP OUTP VCP UPP VDD sg13_lv_pmos w=34u l=0.3u ng=17
+XQN OUTN VCP UPN VDD sg13_lv_pmos w=34u l=0.3u ng=17
+XUP UPP IB VDD VDD sg13_lv_pmos w=56u l=1u ng=14        ; 14 units, half the tail, for full slewing
+XUN UPN IB VDD VDD sg13_lv_pmos w=56u l=1u ng=14
 
 * CMFB sense capacitors
 XCCP CMD OUTP cap_cmim w=9.1u l=9.1u

@@ -60,3 +60,74 @@ Comparator: metastable start
 The operating point solves the latch to Q = QB at about 0.65 V, which holds
 until the first comparator strobe. In the dc and start-up benches that
 strobe falls inside RST, so D is undefined only during reset.
+
+Second OTA: no operating point
+------------------------------
+
+The first ota2 stopped with "timestep too small" before the first step. Its
+CMFB sense node carried only gates and capacitors, so it had no DC path. A
+minimum device held off at VGS = 0 now gives it a leakage path, which the
+clocked CMFB overrides.
+
+Second OTA: sinks in triode in slow mode
+----------------------------------------
+
+At one eighth of the current the weak diode that made the cascode bias fell
+into weak inversion, and the sinks were left with 23 mV across them. A
+self-cascode pair (a diode at the cascode's current density over a much
+weaker device on the same gate) now makes the cascode bias. The folding nodes
+sit at 0.17 to 0.26 V in fast mode and at 0.08 V or more in slow mode.
+
+Second OTA: slewing through the whole integrating phase
+-------------------------------------------------------
+
+With a 40 µA tail and 7.5 µA output branches, int2 was still slewing at the
+end of p2 and left 2.5 to 3% of its step. The output branches now carry half
+the tail (tail 70 µA, branches 35 µA), so the stage slews equally both ways.
+This puts ota2 at 156 µA in fast mode against the plan's 60 µA, which the
+power rows can afford.
+
+Second OTA: output common mode off by 12 to 19 mV
+-------------------------------------------------
+
+The CMFB reference was a cascoded sink whose cascode sat in triode, because
+VBN is too low to cascode it, and its finger width differed from the sinks',
+which gave a 15% current mismatch. A plain diode reference with the same
+2 µm fingers as the sinks brought the common mode within 7 mV.
+
+Second OTA: 37 dB of gain at ss_hot
+-----------------------------------
+
+The NMOS cascodes had a gm/gds of about 11 at L = 0.13 µm. Longer sinks
+(1 µm) and cascodes (0.5 and 0.3 µm) give 44 dB at ss_hot in fast mode.
+
+Second integrator: feed-in coefficient 12% low at ss_cold
+---------------------------------------------------------
+
+The 2u/4u mid-rail transmission gates were tens of kΩ at ss_cold, so Cff did
+not charge in p1. They are now 6u/12u, and 12u/24u for the Cff short in p2.
+
+Second integrator: differential offset after reset
+--------------------------------------------------
+
+At ss_cold the reset left -36 mV across the outputs because the 0.5 µm
+virtual-ground reset switch could not absorb the charge of p2. The switch is
+now 2 µm, with a wider output short.
+
+AC benches: 10 GΩ closure moved the operating point
+---------------------------------------------------
+
+Gate tunnelling of the OTA input pairs puts 6 to 65 pA into each virtual
+ground, which moves it by 65 to 650 mV through 10 GΩ, so the operating point
+check of stab2 failed. The closure resistors are now 100 MΩ (in series with
+the voltage that the clocked circuit keeps on each capacitor), and the second
+pass at ten times that resistance must not move the margin. The closure poles
+sit at a few kHz, far below the loops' crossovers.
+
+Whole modulator: no operating point at ss_cold
+----------------------------------------------
+
+The operating point of the whole modulator failed at ss_cold (trouble with
+node iref), with or without int2, and passed without the clock generator. A
+shunt of 10^13 Ω on every node (``.options rshunt=1e13``) lets it converge.
+That is 0.1 pA a volt, far below any current of the design.

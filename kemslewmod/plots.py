@@ -1,0 +1,63 @@
+"""Datasheet plots, made from fresh schematic runs of the project's benches.
+
+Run from the project root as `python3 -m kemslewmod.plots`. It writes
+doc/plots/settle_tt.png: int1's differential output through the stretched
+integrating phase at typical in fast mode, with the enhancer on and off.
+"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from .waveform import column, crossings, read_table  # noqa: E402
+
+CONFIG = "signoff/kemslewmod.toml"
+OUT = Path("doc/plots")
+
+
+def settle_run(sre):
+    folder = Path(f"build/plots/settle_sre{sre}")
+    subprocess.run(["signoff", "sim", CONFIG, "settle", "-j", "1", "--samples", "0", "--corner", "tt",
+                    "--at", "slow=0", "--at", f"sre={sre}", "--out", str(folder)], check=True)
+    found = sorted(folder.glob("spec/settle/*/settle.dat"))
+    if len(found) != 1:
+        raise SystemExit(f"{folder}: expected one settle.dat, found {len(found)}")
+    return read_table(found[0])
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for sre, style in ((1, "-"), (0, "--")):
+        table = settle_run(sre)
+        t = column(table, "time")
+        clock = column(table, "v(clk)")
+        falls = crossings(t, clock, 0.6, -1)
+        rises = crossings(t, clock, 0.6, 1)
+        lows = [(fall, rises[rises > fall][0]) for fall in falls if np.any(rises > fall)]
+        start, end = max(lows, key=lambda low: low[1] - low[0])
+        window = (t >= start - 2e-9) & (t <= start + 20e-9)
+        label = "enhancer on" if sre else "enhancer off"
+        upper.plot((t[window] - start) * 1e9, column(table, "od")[window], style, label=label)
+        final = np.interp(end, t, column(table, "od"))
+        error = np.abs(column(table, "od")[window] - final)
+        lower.semilogy((t[window] - start) * 1e9, np.maximum(error, 1e-6), style, label=label)
+    lower.axhline(0.6e-3, color="gray", linewidth=0.8)
+    upper.set_ylabel("O1P - O1N (V)")
+    lower.set_ylabel("|error| (V)")
+    lower.set_xlabel("time from the CLK fall (ns)")
+    upper.legend()
+    upper.set_title("int1 step of 0.6 V, tt, fast mode (schematic)")
+    figure.tight_layout()
+    figure.savefig(OUT / "settle_tt.png", dpi=80)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
