@@ -197,9 +197,6 @@ foreach run 0 1
       if $state = 1
         wrdata stab1_p1.dat lg
       end
-      if $state = 2
-        wrdata stab1_rst.dat lg
-      end
     end
 
     * the loop in reset may stay below unity, then it has no phase margin to report
@@ -219,8 +216,7 @@ foreach run 0 1
           echo "p1_ugf_mhz = $&ugfm"
         end
         if $state = 2
-          echo "rst_pm_deck_deg = $&pm"
-          echo "rst_ugf_mhz = $&ugfm"
+          echo "rst_dm_pm_deck_deg = $&pm"
         end
       else
         if $state = 0
@@ -231,10 +227,6 @@ foreach run 0 1
           let shift = pm - $pm1
           echo "p1_pm_shift_deg = $&shift"
         end
-        if $state = 2
-          let shift = pm - $pm2
-          echo "rst_pm_shift_deg = $&shift"
-        end
       end
     else
       if $run = 0
@@ -244,8 +236,10 @@ foreach run 0 1
       end
     end
 
-    * common-mode loop at the CMFB probe, in p2
-    if $state = 0
+    * common-mode loop at the CMFB probe, in p2 and in reset
+    * With OUTP shorted to OUTN and both inputs on VCMI, the CMFB loop is the only loop
+    * left in reset, so its margin there is the reset margin.
+    if $state ne 1
       alter @v.xint1.xota.vlgc[acmag] = 1
       ac dec 20 1k 10g
       let cv1 = v(xint1.xota.cmg)
@@ -266,14 +260,26 @@ foreach run 0 1
       meas ac cmphu find lgph when lgdb=0 fall=1
       let cmpm = 180 + cmphu
       let cmugfm = cmugf / 1e6
-      if $run = 0
-        set pmcm = "$&cmpm"
-        wrdata stab1_cm.dat lg
-        echo "cm_pm_deck_deg = $&cmpm"
-        echo "cm_ugf_mhz = $&cmugfm"
+      if $state = 0
+        if $run = 0
+          set pmcm = "$&cmpm"
+          wrdata stab1_cm.dat lg
+          echo "cm_pm_deck_deg = $&cmpm"
+          echo "cm_ugf_mhz = $&cmugfm"
+        else
+          let shift = cmpm - $pmcm
+          echo "cm_pm_shift_deg = $&shift"
+        end
       else
-        let shift = cmpm - $pmcm
-        echo "cm_pm_shift_deg = $&shift"
+        if $run = 0
+          set pmcmr = "$&cmpm"
+          wrdata stab1_rst.dat lg
+          echo "rst_pm_deck_deg = $&cmpm"
+          echo "rst_ugf_mhz = $&cmugfm"
+        else
+          let shift = cmpm - $pmcmr
+          echo "rst_pm_shift_deg = $&shift"
+        end
       end
     end
   end

@@ -131,3 +131,14 @@ The operating point of the whole modulator failed at ss_cold (trouble with
 node iref), with or without int2, and passed without the clock generator. A
 shunt of 10^13 Ω on every node (``.options rshunt=1e13``) lets it converge.
 That is 0.1 pA a volt, far below any current of the design.
+
+Settle measurement: feedthrough counted as sampling error
+---------------------------------------------------------
+
+The first p1 sampling measurement took the charge on Cs1 at the internal P1
+falling edge and reported 3 mV at tt. By then the top-plate switch had begun
+to turn off, and its clock feedthrough (about 1 mV a side, nearly equal on
+both sides) was in the sample. The sample is now taken at the CLK fall, just
+ahead of the P1 edge, and only from the p1 ahead of the step onwards, because
+earlier cycles run while the bias is still coming up. The error at tt is then
+under 2 µV.

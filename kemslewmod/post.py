@@ -89,7 +89,13 @@ def settle(directory):
 
     window = (t >= start) & (t <= end)
     cm = column(table, "cm")
-    p1_falls = crossings(t, column(table, "p1"), vdd / 2, -1)[1:]
+    # The charge is sampled when CLK falls, just before the internal P1 edge, whose
+    # feedthrough is not a settling error. Samples start with the p1 ahead of the step's,
+    # since the earlier ones are taken while the bias is still coming up.
+    first = int(np.nonzero(falls == start)[0][0])
+    if first == 0:
+        raise MeasurementError("no p1 sample ahead of the step")
+    sampled = falls[first - 1:]
     return {
         "t_settle_ns": measure.settling_time(t, od, start, end, SETTLE_BAND) * 1e9,
         "step_v": float(value_at(t, od, end) - value_at(t, od, start)),
@@ -98,7 +104,7 @@ def settle(directory):
         "isnk_peak_ua": float(np.max(column(table, "isnk")[window])) * 1e6,
         "p1_recovery_ns": measure.recovery_time(t, od, end, float(after[0]), SETTLE_BAND) * 1e9,
         "sample_err_mv": abs(measure.worst_at(t, (column(table, "sp_err"), column(table, "sn_err")),
-                                              p1_falls)) * 1e3,
+                                              sampled)) * 1e3,
     }
 
 
