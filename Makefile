@@ -7,7 +7,7 @@ CORNER ?= tt
 XIN ?= 0.3
 SLOW ?= 0
 
-.PHONY: test pytest signoff pending sim timing plots clean
+.PHONY: test pytest signoff pending sim timing plots results clean
 
 test: pytest signoff pending
 
@@ -42,3 +42,5 @@ clean:
 	rm -rf build
 plots:
 	$(PYTHON) -m kemslewmod.plots
+results:
+	$(PYTHON) -m kemslewmod.results $$(git rev-parse --short HEAD)

@@ -44,11 +44,13 @@ XT1N TN P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u            ; about 0.55 kohm at VC
 XT2N TN P2 GN VSS sg13_lv_nmos w=8u l=0.13u              ; in the transfer path, about 0.3 kohm
 
 * input switches
-* VIN spans VCM +- 0.3 V. 20u/40u gives 1.6 kohm at mid-rail at ss_cold and 1.08 V.
-XS1PN BP P1D VINP VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XS1PP BP P1DB VINP VDD sg13_lv_pmos w=40u l=0.13u ng=8
-XS1NN BN P1D VINN VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XS1NP BN P1DB VINN VDD sg13_lv_pmos w=40u l=0.13u ng=8
+* At ss_cold and 1.08 V both halves of a mid-rail transmission gate are near threshold,
+* and 20u/40u left 2 mV of a 0.3 V step unsampled at the end of p1. Three times the
+* width leaves 13 uV. The extra gate load is on P1D, whose late fall is harmless.
+XS1PN BP P1D VINP VSS sg13_lv_nmos w=60u l=0.13u ng=12
+XS1PP BP P1DB VINP VDD sg13_lv_pmos w=120u l=0.13u ng=24
+XS1NN BN P1D VINN VSS sg13_lv_nmos w=60u l=0.13u ng=12
+XS1NP BN P1DB VINN VDD sg13_lv_pmos w=120u l=0.13u ng=24
 
 * reference switches, D = 1 puts VREFP on the VINP side
 XS2PN BP DP VREFP VSS sg13_lv_nmos w=8u l=0.13u ng=2

@@ -57,7 +57,9 @@ CDB doutb 0 5f
 
 .save v(clk) v(dout) v(rst) vvdd#branch v(vcmi)
 + v(xdut.xint1.ainp) v(xdut.xint1.ainn) v(xdut.xint2.ainp) v(xdut.xint2.ainn)
-.tran 0.1n {tstop} 0 {period / 50}
+* The step is held to 1 ns in slow mode too. With 4 ns steps ngspice lost
+* convergence at a p1 edge at ss_cold.
+.tran 0.1n {tstop} 0 {min(period / 50, 1n)}
 .control
 set wr_singlescale
 set wr_vecnames

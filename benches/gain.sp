@@ -69,7 +69,7 @@ LHN o1n hn 1e6
 VHN hn nx {vcm - vcmi}
 EHN nx xint1.gn vx 0 -0.5
 
-* CMFB sense capacitors hold VCM - VBN against the output average
+* CMFB sense capacitors hold VCM - VBC against the output average
 RKP o1p km 100meg noisy=0
 RKN o1n km 100meg noisy=0
 VKM km xint1.xota.cmc 0

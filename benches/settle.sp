@@ -27,10 +27,19 @@ RCM cmo vcm 50
 VCI cmi 0 {vcm - 0.3}
 RCI cmi vcmi 50
 
-* input through 100 ohm a side, zero until the last p2 before the step, then +FS
-VIP inp 0 pwl(0 {vcm} {8.1 * period} {vcm} {8.1 * period + 1n} {vcm + 0.3})
+* input through 100 ohm a side, changed in p2 only
+* The reset cycles sample +0.1 V and -0.1 V a side, where both devices of an input
+* transmission gate are weakest at low supply, once after each decision. Then zero for
+* the -0.3 V step, then +FS for the settling step.
+VIP inp 0 pwl(0 {vcm} {3.1 * period} {vcm} {3.1 * period + 1n} {vcm + 0.1}
++ {5.1 * period} {vcm + 0.1} {5.1 * period + 1n} {vcm - 0.1}
++ {7.1 * period} {vcm - 0.1} {7.1 * period + 1n} {vcm}
++ {8.1 * period} {vcm} {8.1 * period + 1n} {vcm + 0.3})
 RIP inp vinp 100
-VIN inn 0 pwl(0 {vcm} {8.1 * period} {vcm} {8.1 * period + 1n} {vcm - 0.3})
+VIN inn 0 pwl(0 {vcm} {3.1 * period} {vcm} {3.1 * period + 1n} {vcm - 0.1}
++ {5.1 * period} {vcm - 0.1} {5.1 * period + 1n} {vcm + 0.1}
++ {7.1 * period} {vcm + 0.1} {7.1 * period + 1n} {vcm}
++ {8.1 * period} {vcm} {8.1 * period + 1n} {vcm - 0.3})
 RIN inn vinn 100
 
 * clock through 50 ohm, CLK high is p1
@@ -50,8 +59,12 @@ VCK ck 0 pwl(0 0
 + {tstep + stretch + half + 100p} 0)
 RCK ck clk 50
 
-* comparator decision, D = 1 until 1 ns into the p1 before the step, then D = 0
-VD dsrc 0 pwl(0 {vdd} {8.5 * period + 1n} {vdd} {8.5 * period + 1.1n} 0)
+* comparator decision, changed 1 ns into p1
+* D = 0 in cycles 5 and 6 gives the input samples the other reference before them.
+* D = 1 for the -0.3 V step, then D = 0 for the settling step.
+VD dsrc 0 pwl(0 {vdd} {4.5 * period + 1n} {vdd} {4.5 * period + 1.1n} 0
++ {6.5 * period + 1n} 0 {6.5 * period + 1.1n} {vdd}
++ {8.5 * period + 1n} {vdd} {8.5 * period + 1.1n} 0)
 RD dsrc d 1k
 
 * static pins through 1 kohm

@@ -49,7 +49,9 @@ CDB doutb 0 5f
 .options rshunt=1e13
 
 .save v(vdd) v(clk) v(vcm) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
-.tran 0.1n {tstop} 0 {period / 50}
+* The step is held to 1 ns in slow mode too. With 4 ns steps ngspice lost
+* convergence at a p1 edge at ss_cold.
+.tran 0.1n {tstop} 0 {min(period / 50, 1n)}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -43,10 +43,10 @@ XMN1K U1 T1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1     ; P1D pre-driver
 XMP1K U1 T1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1     ; 2:1 for equal edges
 XMN1L T1T VDD T1 VSS sg13_lv_nmos w=1u l=0.13u ng=1      ; delay match for the inverter
 XMP1L T1T VSS T1 VDD sg13_lv_pmos w=2u l=0.13u ng=1      ; delay match for the inverter
-XMN1M P1D U1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2      ; 150 fF line plus the feedback gate
-XMP1M P1D U1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      ; 2:1 for equal edges
-XMN1N P1DB T1T VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2    ; 150 fF line
-XMP1N P1DB T1T VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2    ; 2:1 for equal edges
+XMN1M P1D U1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4      ; 400 fF line with the wide input gates
+XMP1M P1D U1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4      ; 2:1 for equal edges
+XMN1N P1DB T1T VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4    ; 400 fF line with the wide input gates
+XMP1N P1DB T1T VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4    ; 2:1 for equal edges
 
 * phase 2 gate, NOR of CK and P1D
 XMN2A N2 CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1     ; ends the phase

@@ -6,8 +6,10 @@ requirements and the plan. They worked concrete cases by hand and with small
 numpy models of the ideal loop and single-device sweeps of the kit. A second
 reading of the plan later added case S1. Nothing in this table comes from a
 simulation of the design; the last column names the bench, figure, goal or
-test that now watches each case. Goals are bounds of our own in the signoff
-configuration, and a goal or row that misses is listed in ``signoff/pending``.
+test that now watches each case. Our own rows are stretch rows of the signoff
+configuration, which print a figure at every corner, and each carries a goal
+that bounds its worst value. A goal or row that misses is listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +27,8 @@ configuration, and a goal or row that misses is listed in ``signoff/pending``.
      - critical
      - Input feed-in Cff = 0.125 pF into int2 (c = 0.25). The signal
        transfer becomes a plain delay and int1 peaks at ±0.26 V a side.
-     - gain bench, figure ``range_v`` (goal: at least 0.26 V) at every
-       corner; ``tests/test_loop.py`` checks the int1 peak with and without
+     - gain bench, figure ``range_v`` in our own row int1_range (goal: at
+       least 0.26 V) at every corner and in both modes; ``tests/test_loop.py`` checks the int1 peak with and without
        the feed-in. The sndr row (model) is not built yet.
    * - R2
      - DAC polarity inverted: D = 1 selecting VREFN on the VINP side gives a
@@ -43,20 +45,26 @@ configuration, and a goal or row that misses is listed in ``signoff/pending``.
      - critical
      - PMOS input pairs in both enhancer halves. The sourcing half reaches the
        outputs through an NMOS-to-PMOS mirror.
-     - settle bench: ``cm_excursion_mv`` (goal: at most 50 mV),
-       ``isrc_peak_ua`` and ``isnk_peak_ua`` (goals: at least 500 µA each) at
-       every corner. The model's parameter extraction is not built yet.
+     - settle bench at every corner: our own rows cm_excursion (goal: at
+       most 50 mV), enhancer_source and enhancer_sink (goals: at least
+       500 µA each). The model's parameter extraction is not built yet.
    * - R4
      - Bench resistors that pin the virtual grounds leave the DC loops open,
        so psrr linearises a railed stage, and their noise exceeds the whole
        noise budget.
      - major
-     - The DC loops are closed by 10 GΩ across each Ci and by resistors
-       across the CMFB capacitors in their ratio, all ``noisy=0``. Each AC
-       deck fails its run when the operating point is more than 20 mV off.
-     - stab1, stab2 and psrr benches write their operating point and the post
-       fails the run past 20 mV; each deck reruns at 100 GΩ and prints the
-       shift. psrr runs on 20 mismatch samples.
+     - The DC loops are closed across each Ci and each CMFB sense capacitor,
+       in series with the voltage that the clocked circuit keeps on it, so
+       the OTAs sit at their clocked operating point. The plan's 10 GΩ could
+       not be used: gate tunnelling puts 6 to 65 pA into each virtual ground,
+       which moves it by up to 650 mV through 10 GΩ. The first integrator's
+       benches close Ci with 1 MH inductors (no noise, 6 GΩ at 1 kHz) and
+       the second's with 100 MΩ ``noisy=0`` resistors. Each AC deck fails
+       its run when the operating point is more than 20 mV off.
+     - stab1, stab2 and psrr write their operating point and the post fails
+       the run past 20 mV. Each deck reruns with a ten times weaker closure
+       and prints the shift (``pm_shift_deg``, ``psrr_shift_db``). psrr runs
+       on 20 mismatch samples.
    * - R5
      - 130 µA tail with 65 µA output branches gives 49 to 53 dB of gain at
        ss_hot for any input length that still settles in 10 ns.
@@ -87,8 +95,9 @@ configuration, and a goal or row that misses is listed in ``signoff/pending``.
      - minor
      - In RST each OTA input is switched to VCMI and OUTP is shorted to
        OUTN, so Ci keeps its common-mode charge.
-     - dc bench prints each OTA's input common mode at RST release
-       (``cmi1_mv`` and ``cmi2_mv``, goals: within 10 mV).
+     - dc bench prints the larger OTA input common-mode offset from VCMI at
+       RST release (``cmi_err_mv``, our own row reset_input_cm, goal: at
+       most 10 mV) at every corner.
    * - R9
      - In p1 the feedback factor rises from 0.59 to 0.83 (1.0 in reset), so
        60° in p2 can become 41° to 44°. Int2's sampling kick fires the
@@ -96,8 +105,12 @@ configuration, and a goal or row that misses is listed in ``signoff/pending``.
      - minor
      - stab1 also runs the p1 and reset loops, and the settle bench times
        the recovery in p1.
-     - stab1 ``p1_pm_deg`` and ``rst_pm_deg`` (goals: at least 45°); settle
-       ``p1_recovery_ns`` (goal: at most 10 ns), every corner.
+     - stab1 ``p1_pm_deg`` and ``rst_pm_deg`` in our own rows
+       p1_phase_margin and reset_phase_margin (goals: at least 45°), and
+       settle ``p1_recovery_ns`` in p1_recovery (goal: at most 10 ns), every
+       corner. With RST closed the outputs are shorted and the inputs sit on
+       VCMI, so the only loop left is the CMFB loop, and its margin there is
+       the reset margin.
    * - R10
      - The common mode settles before a 1 µs ramp ends, so a last-exit
        measure finds nothing or goes negative, and a short run passes a
@@ -121,10 +134,13 @@ configuration, and a goal or row that misses is listed in ``signoff/pending``.
        depends on the input and the previous decision, and can raise
        harmonics above -72 dB while the DC mean moves by only 0.005.
      - major
-     - Input transmission gates sized for an RC of at most 1.2 ns at ss_cold,
-       1.08 V, mid-rail. The settle bench measures the sampled charge
-       error at every p1. The sndr model must apply the measured sampling
-       error against the input and the previous decision.
-     - settle ``sample_err_mv`` (goal: at most 0.06 mV, 0.01% of 0.6 V) at
-       every corner. The sndr row is not built yet and carries this rule in
-       its pending reason.
+     - The case held: with 20u/40u input gates the settle bench left 2 mV
+       of a 0.3 V step on Cs1 at ss_cold, 1.08 V and mid-rail. The gates are
+       now 60u/120u, which leaves 13 µV there, and the P1D drivers were
+       doubled for the extra load. The sndr model, when built, must apply
+       the sampling error measured at the same corner against the input and
+       the previous decision.
+     - settle ``sample_err_mv`` in our own row sampling_error (goal: at
+       most 0.06 mV, 0.01% of 0.6 V) at every corner. The bench samples 0,
+       +0.1 V and -0.1 V a side and +FS, after either decision. The sndr row
+       is not built yet and carries this rule in its pending reason.

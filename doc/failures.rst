@@ -142,3 +142,89 @@ both sides) was in the sample. The sample is now taken at the CLK fall, just
 ahead of the P1 edge, and only from the p1 ahead of the step onwards, because
 earlier cycles run while the bias is still coming up. The error at tt is then
 under 2 µV.
+
+First integrator: input sampling unsettled at mid-rail
+------------------------------------------------------
+
+At ss_cold and 1.08 V both devices of a mid-rail input transmission gate are
+close to threshold. With 20u/40u gates the settle bench left 2.0 mV of a
+0.3 V step on Cs1 at the end of p1 (the p1 that samples a zero input after
+VREFP), against 0.06 mV for 0.01%. Twice the width left 0.10 mV, and three
+times (60u/120u) leaves 13 µV. The P1D and P1DB drivers in the clock
+generator were doubled to carry the extra gate load (settle bench, ss_cold,
+schematic).
+
+First OTA: output common mode 30 to 40 mV off
+---------------------------------------------
+
+The folding-node sinks sat at the knee of their drain voltage, the NMOS
+reference diode was not cascoded, and the split between fixed and CMFB-driven
+sinks was unbalanced. A cascoded reference (VBC) for the CMFB devices, a
+10 + 4 unit split and a lower closure resistance in the AC benches brought
+the operating point within 8 mV at every corner (stab1 operating point,
+schematic).
+
+First OTA: 47 dB of gain at tt
+------------------------------
+
+The NMOS devices of sg13_lv have an Early voltage of only about 1.8 V even at
+L = 1 µm, which capped the folding node's resistance. The input pair went to
+L = 0.3 µm, the sinks to 2 µm and the cascodes to 1 µm, and the folding-node
+level was moved. The gain is now 50.3 dB at ss_hot in slow mode, the worst
+case, against 50 dB for the row and 56 dB for the plan's target. A
+gain-boosted NMOS cascode is the next step if more is needed.
+
+First OTA: folding node slow to recover after slewing
+-----------------------------------------------------
+
+During a full step one folding node rose to 0.76 V and took about 5 ns to come
+back, which the plan's review had warned about. Small PMOS clamps now hold the
+folding nodes near their operating level while the input pair is cut off.
+
+Enhancer: subthreshold tail after slewing
+-----------------------------------------
+
+After slewing, the enhancer's output mirrors kept 0.5 to 1 µA of
+subthreshold current for about 10 ns, which overshot the output by 1 mV. An
+8 µA pull-up on the PMOS mirror gate, a 1:20 first mirror and a lower
+threshold now turn the mirrors off sharply.
+
+First integrator: reset short weak at ss_cold
+---------------------------------------------
+
+The O1P to O1N short in reset is a mid-rail transmission gate, which is weak
+at ss_cold and 1.08 V. It was widened to 8u/16u. The differential output is
+still about 20 mV off at RST release at ss_cold, which the first cycles after
+reset absorb.
+
+Settle bench: no operating point at ss_cold
+-------------------------------------------
+
+With the final OTA the full-supply operating point of the settle deck failed
+at ss_cold, and gmin and source stepping, rshunt, nodesets and itl did not
+help. The deck now ramps the supply over the first 20 ns, so the
+operating point is the trivial one at zero supply.
+
+AC benches: CMFB closure by inductors shorted the outputs
+---------------------------------------------------------
+
+Closing the CMFB sense capacitors with inductors, as for Ci, tied OUTP to OUTN
+at DC. Two resistors to an averaging node now close that loop, 100 MΩ in the
+first pass (at 1 GΩ the leakage at 105 C moved the common mode by 14 mV) and
+1 GΩ in the rerun.
+
+ngspice: comparison in a control expression
+-------------------------------------------
+
+A ``>`` inside a ``.control`` expression is taken as output redirection. It
+created stray files and the measurement failed. Control expressions use
+``gt`` and ``lt``.
+
+Whole modulator: lost convergence in slow mode at ss_cold
+---------------------------------------------------------
+
+The slow-mode dc run at ss_cold stopped with "timestep too small" at a CLK
+rising edge, a different one for each variant tried. A capacitor on IREF, a
+tighter tolerance, more iterations, a larger gmin or a looser abstol only
+moved the failure. Holding the largest step to 1 ns (it was period/50, 4 ns in
+slow mode) let the run finish, with the same mean as the fast mode.

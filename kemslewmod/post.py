@@ -16,6 +16,7 @@ from .waveform import MeasurementError, column, crossings, read_row, read_table,
 WINDOW_CYCLES = 256
 STARTUP_BAND = 0.03
 SETTLE_BAND = 0.6e-3
+SAMPLING_START = 3
 OP_LIMIT = 0.02
 
 
@@ -44,8 +45,8 @@ def dc(directory):
     mean = measure.bitstream_mean(bits)
     power = measure.average_power(t, -column(table, "i(vvdd)"), vdd, times[0], times[-1])
     return {"mean": mean, "mean_err": mean - xin, "power_mw": power * 1e3,
-            "cmi1_mv": float(value_at(t, column(table, "cmi1"), release)) * 1e3,
-            "cmi2_mv": float(value_at(t, column(table, "cmi2"), release)) * 1e3}
+            "cmi_err_mv": max(abs(float(value_at(t, column(table, name), release)))
+                              for name in ("cmi1", "cmi2")) * 1e3}
 
 
 def startup(directory):
@@ -90,12 +91,11 @@ def settle(directory):
     window = (t >= start) & (t <= end)
     cm = column(table, "cm")
     # The charge is sampled when CLK falls, just before the internal P1 edge, whose
-    # feedthrough is not a settling error. Samples start with the p1 ahead of the step's,
-    # since the earlier ones are taken while the bias is still coming up.
-    first = int(np.nonzero(falls == start)[0][0])
-    if first == 0:
-        raise MeasurementError("no p1 sample ahead of the step")
-    sampled = falls[first - 1:]
+    # feedthrough is not a settling error. The first three samples are taken while the
+    # bias is still coming up.
+    sampled = falls[SAMPLING_START:]
+    if sampled.size < 4:
+        raise MeasurementError(f"{sampled.size} p1 samples after the bias start-up, 4 or more expected")
     return {
         "t_settle_ns": measure.settling_time(t, od, start, end, SETTLE_BAND) * 1e9,
         "step_v": float(value_at(t, od, end) - value_at(t, od, start)),

@@ -21,24 +21,26 @@ def corner(monkeypatch):
 # settle
 
 def settle_record(tau=1e-9, kick=5e-3, sink=600e-6, source=550e-6, sample_error=(2e-5, -4e-5)):
-    """Two normal cycles, a 50 ns integrating phase with a 0.6 V step, then p1 and one more fall."""
+    """Five normal cycles, a 50 ns integrating phase with a 0.6 V step, then p1 and one more fall."""
     vdd = 1.2
-    t = np.linspace(0, 120e-9, 120001)
-    start, end = 37.5e-9, 87.5e-9
+    t = np.linspace(0, 230e-9, 230001)
+    start, end = 150e-9, 200e-9
     clock = np.full_like(t, vdd)
-    for fall, rise in ((12.5e-9, 25e-9), (start, end), (100e-9, 120e-9 + 1)):
+    lows = [(k * 25e-9, k * 25e-9 + 12.5e-9) for k in range(1, 6)] + [(start, end), (212.5e-9, 1.0)]
+    for fall, rise in lows:
         clock[(t >= fall) & (t < rise)] = 0.0
     od = np.where(t < start, -0.3, 0.3 - 0.6 * np.exp(-(t - start) / tau))
     od = od + np.where(t > end, kick * np.exp(-(t - end) / 1e-9), 0.0)
     cm = 0.6 - np.where((t > start) & (t < start + 2e-9), 0.02, 0.0)
     pulse = (t > start) & (t < start + 2e-9)
-    p1 = clock.copy()
     sp_err = np.zeros_like(t)
     sn_err = np.zeros_like(t)
-    sp_err[(t > 30e-9) & (t < 40e-9)] = sample_error[0]
-    sn_err[(t > 30e-9) & (t < 40e-9)] = sample_error[1]
+    # a large error while the bias comes up, which the measurement must leave out
+    sp_err[(t > 45e-9) & (t < 55e-9)] = 1e-3
+    sp_err[(t > 120e-9) & (t < 130e-9)] = sample_error[0]
+    sn_err[(t > 120e-9) & (t < 130e-9)] = sample_error[1]
     names = ["time", "v(clk)", "od", "cm", "isrc", "isnk", "p1", "sp_err", "sn_err"]
-    return names, [t, clock, od, cm, source * pulse, sink * pulse, p1, sp_err, sn_err]
+    return names, [t, clock, od, cm, source * pulse, sink * pulse, clock.copy(), sp_err, sn_err]
 
 
 def test_settle_figures(tmp_path, corner):
@@ -109,3 +111,57 @@ def test_stab1_needs_every_loop(tmp_path):
     write_loop(tmp_path / "stab1_rst.dat", poles=(1e4, 1e6))
     figures = post.stab1(tmp_path)
     assert figures["rst_pm_deg"] < figures["pm_deg"]
+
+
+# whole modulator
+
+def dc_record(bits, vdd=1.2, period=25e-9, release_cycles=4.75, current=0.5e-3, cmi=(0.004, -0.007)):
+    """DOUT changes 2 ns after each CLK rise; RST falls mid-p1 and the window starts at the next fall."""
+    cycles = int(release_cycles) + len(bits) + 2
+    t = np.linspace(0, cycles * period, cycles * 500 + 1)
+    phase = (t % period) / period
+    clock = np.where(phase >= 0.5, vdd, 0.0)
+    release = release_cycles * period
+    rst = np.where(t < release, vdd, 0.0)
+    dout = np.zeros_like(t)
+    first_fall = (int(release_cycles) + 1) * period
+    for n, bit in enumerate(bits):
+        window = (t >= first_fall + (n - 0.5) * period + 2e-9) & (t < first_fall + (n + 0.5) * period + 2e-9)
+        dout[window] = vdd if bit > 0 else 0.0
+    supply = np.full_like(t, -current)
+    cmi1 = np.where(np.abs(t - release) < 1e-9, cmi[0], 0.02)
+    cmi2 = np.where(np.abs(t - release) < 1e-9, cmi[1], -0.02)
+    names = ["time", "v(clk)", "v(dout)", "v(rst)", "i(vvdd)", "cmi1", "cmi2"]
+    return names, [t, clock, dout, rst, supply, cmi1, cmi2]
+
+
+@pytest.fixture
+def dc_run(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_XIN", "0.3")
+
+
+def test_dc_figures(tmp_path, dc_run):
+    bits = ([1, 1, 1, -1, 1, -1, 1, -1] * 32)
+    names, columns = dc_record(bits)
+    write_table(tmp_path / "dc.dat", names, columns)
+    figures = post.dc(tmp_path)
+    assert figures["mean"] == pytest.approx(0.25)
+    assert figures["mean_err"] == pytest.approx(-0.05)
+    assert figures["power_mw"] == pytest.approx(0.6)
+    assert figures["cmi_err_mv"] == pytest.approx(7, abs=0.1)
+
+
+def test_dc_worst_input_offset_either_integrator(tmp_path, dc_run):
+    names, columns = dc_record([1, -1] * 128, cmi=(-0.009, 0.002))
+    write_table(tmp_path / "dc.dat", names, columns)
+    figures = post.dc(tmp_path)
+    assert figures["mean_err"] == pytest.approx(-0.3)
+    assert figures["cmi_err_mv"] == pytest.approx(9, abs=0.1)
+
+
+def test_dc_short_record_fails(tmp_path, dc_run):
+    names, columns = dc_record([1, -1] * 100)
+    write_table(tmp_path / "dc.dat", names, columns)
+    with pytest.raises(MeasurementError):
+        post.dc(tmp_path)
