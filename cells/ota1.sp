@@ -106,16 +106,37 @@ XEA2 A2 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XEB1 B1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XEB2 B2 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* sinking half, NMOS mirrors 1:50
+* sinking half, NMOS 1:20 into PMOS 1:2 into NMOS 1:3
+* A direct 1:50 mirror hung its whole output gate on the pair drain, where the boost charge
+* went into that gate and the half peaked near 130 uA. The gain now sits in a small first
+* mirror, as in the sourcing half, at the cost of one fast extra pole.
 * VSK and VSR are plain wires that the settle bench reads as each half's output current.
-XDA1 A1 A1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDA1 A1 A1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u           ; same as XDB
 XDA2 A2 A2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XOA1 KN A1 VSS VSS sg13_lv_nmos w=25u l=0.13u ng=5
-XOA2 KP A2 VSS VSS sg13_lv_nmos w=25u l=0.13u ng=5
+XNA1 E1 A1 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2       ; same gate load as XNB
+XNA2 E2 A2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XPV1 E1 IBS VDD VDD sg13_lv_pmos w=4u l=0.5u             ; 8 uA hold-off, as XPU
+XPV2 E2 IBS VDD VDD sg13_lv_pmos w=4u l=0.5u
+XPE1 E1 E1 VDD VDD sg13_lv_pmos w=2u l=0.13u             ; same density as XPD
+XPE2 E2 E2 VDD VDD sg13_lv_pmos w=2u l=0.13u
+XEE1 E1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XEE2 E2 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XPF1 G1 E1 VDD VDD sg13_lv_pmos w=4u l=0.13u             ; 1:2 keeps the gain out of the NMOS diode
+XPF2 G2 E2 VDD VDD sg13_lv_pmos w=4u l=0.13u
+XDG1 G1 G1 VSS VSS sg13_lv_nmos w=4u l=0.13u             ; about 0.1 mA at the peak
+XDG2 G2 G2 VSS VSS sg13_lv_nmos w=4u l=0.13u
+* XHG1 and XHG2 pull the output gates down once the PMOS copy falls below 4 uA. Without
+* them the sinking half turned off late, and int1 settled 3.6 ns later at tt.
+XHG1 G1 VBN VSS VSS sg13_lv_nmos w=3.2u l=2u             ; 4 uA
+XHG2 G2 VBN VSS VSS sg13_lv_nmos w=3.2u l=2u
+XEG1 G1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XEG2 G2 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XOA1 KN G1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4       ; 1:3, gain 120 set against overshoot at tt and ff_cold
+XOA2 KP G2 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4
 VSKN OUTN KN dc 0
 VSKP OUTP KP dc 0
 
-* sourcing half, NMOS 1:20 into PMOS 1:10
+* sourcing half, NMOS 1:20 into PMOS 1:6
 * XPU1 and XPU2 hold C1 and C2 at VDD until the NMOS mirror sinks more than 8 uA, so
 * the PMOS outputs cut off sharply at the end of slewing instead of leaking in subthreshold.
 XDB1 B1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -128,8 +149,8 @@ XPD1 C1 C1 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XPD2 C2 C2 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XEC1 C1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XEC2 C2 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XOB1 RP C1 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
-XOB2 RN C2 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
+XOB1 RP C1 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4       ; gain 120, matched to the sinking half
+XOB2 RN C2 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
 VSRP RP OUTP dc 0
 VSRN RN OUTN dc 0
 
@@ -154,4 +175,8 @@ CW17 B2 VSS 2f
 CW18 C1 VSS 2f
 CW19 C2 VSS 2f
 CW20 VBC VSS 5f
+CW21 E1 VSS 2f
+CW22 E2 VSS 2f
+CW23 G1 VSS 2f
+CW24 G2 VSS 2f
 .ends ota1
