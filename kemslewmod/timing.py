@@ -39,9 +39,10 @@ def main(argv):
         run = subprocess.run(["signoff", "sim", argv[1], "dc", "-j", "1", "--samples", "0",
                               "--corner", "tt", "--at", f"slow={slow}", "--at", "xin=0.3"], capture_output=True, text=True)
         spent = children_cpu() - before
-        if run.returncode != 0:
+        # signoff sim also exits non-zero when a row misses at these settings
+        if "mean=" not in run.stdout:
             print(run.stdout + run.stderr, file=sys.stderr)
-            print(f"slow={slow}: the dc run failed", file=sys.stderr)
+            print(f"slow={slow}: the dc run printed no mean", file=sys.stderr)
             return 1
         print(f"slow={slow}: {spent:.0f} CPU-s for {cycles:g} cycles, "
               f"{spent / cycles:.2f} CPU-s a cycle")
