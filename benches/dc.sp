@@ -9,7 +9,9 @@
 .param vcm = {vdd / 2}
 
 * supply and bias reference
-VVDD vdd 0 {vdd}
+* The supply ramps up in the first 20 ns, inside the reset. A full-supply operating
+* point of the whole modulator does not always converge at ss_cold.
+VVDD vdd 0 pwl(0 0 20n {vdd})
 IREF vdd iref 10u
 RREF vdd iref 10meg
 

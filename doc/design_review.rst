@@ -87,8 +87,10 @@ that bounds its worst value. A goal or row that misses is listed in
      - major
      - Budget of 1.5 CPU-s a cycle, lean clock generator, SLOW scaling at
        the master mirror, 4-cycle RST prefix, step limit on ``.tran``.
-     - CPU time a cycle of the dc deck in each mode, and the time of a whole
-       signoff run, both recorded in the README.
+     - ``make timing`` measures the CPU time a cycle of the dc deck in each
+       mode, recorded in the README with the time of a whole signoff run.
+       Fast mode meets 1.5 CPU-s a cycle and slow mode misses it (1.75),
+       because its step is held to 1 ns for convergence at ss_cold.
    * - R8
      - Shorting Ci in RST pulls the OTA inputs to VCM, where the PMOS tail
        starves at ss_cold. Int2 then needs about 12 cycles to recover.

@@ -129,8 +129,11 @@ Whole modulator: no operating point at ss_cold
 
 The operating point of the whole modulator failed at ss_cold (trouble with
 node iref), with or without int2, and passed without the clock generator. A
-shunt of 10^13 Ω on every node (``.options rshunt=1e13``) lets it converge.
-That is 0.1 pA a volt, far below any current of the design.
+shunt of 10^13 Ω on every node (``.options rshunt=1e13``) let it converge.
+That is 0.1 pA a volt, far below any current of the design. After the wider
+input switches and the new enhancer the operating point failed again at
+ss_cold, in both modes, so the dc deck now ramps the supply over the first
+20 ns, as the settle deck does, and starts from the trivial operating point.
 
 Settle measurement: feedthrough counted as sampling error
 ---------------------------------------------------------
@@ -228,3 +231,31 @@ rising edge, a different one for each variant tried. A capacitor on IREF, a
 tighter tolerance, more iterations, a larger gmin or a looser abstol only
 moved the failure. Holding the largest step to 1 ns (it was period/50, 4 ns in
 slow mode) let the run finish, with the same mean as the fast mode.
+
+Enhancer: sinking half four times weaker than the sourcing half
+---------------------------------------------------------------
+
+The sinking half first drove the outputs through one 1:50 NMOS mirror whose
+25 µm output gate sat straight on the input pair's drain. Most of the boost
+charge went into that gate, so the half peaked at 122 to 150 µA while the
+sourcing half reached 410 to 670 µA, and the imbalance pushed the output
+common mode by 100 to 200 mV in every step. The sinking half now has its gain
+in a small first mirror like the sourcing half (NMOS 1:20, PMOS 1:2,
+NMOS 1:3, a gain of 120 in all), with an 8 µA hold-off at the PMOS gate and a
+4 µA hold-off at the output gate, and the sourcing output was cut to the same
+gain of 120. The excursion fell to 50 to 70 mV and the two halves deliver
+similar charge. A gain of 200 on both halves overshot and took 21 ns to
+settle, because the enhancer turns off about 0.3 ns late, and a gain of 100
+missed 10 ns at ss_cold (settle bench, schematic).
+
+Start-up: int1 common mode off at the phase ends at ss_cold
+-----------------------------------------------------------
+
+At ss_cold in fast mode the start-up row counts the full run (127 cycles):
+int1's output common mode sits 20 to 30 mV above VCM at the end of the
+phases, where it is sampled. Averaged over a cycle it is within 1 mV of VCM.
+It dips by about 65 mV in every p2 while the bottom plates switch (87 mV with
+the enhancer off, so the enhancer is not the cause), and the CMFB then holds
+it high for the rest of the cycle. This one is not fixed yet. The candidates
+are the timing of the two reference switch paths in int1 and the main OTA's
+one-sided slewing (20 µA sourcing against about 130 µA sinking).

@@ -102,11 +102,21 @@ because its gain needs the low branch current and its settling needs the
 larger tail. ota2 draws about 156 µA against 60 µA, because with 7.5 µA
 branches it was still slewing at the end of p2. The plan's 56 dB gain target
 is missed (50.3 dB worst, above the row's 50 dB), and so is its output range
-target at ss_hot in fast mode.
+target at ss_hot in fast mode. The enhancer's two halves each have a current
+gain of 120 and peak at 250 to 470 µA, short of the plan's 0.5 mA, because a
+higher gain turns off late and overshoots.
 
 ## Simulation time
 
-SPEED_PLACEHOLDER
+The whole-modulator dc deck (4.75 reset cycles and 256 measured cycles) takes
+1.22 CPU-s a clock cycle in fast mode and 1.75 CPU-s in slow mode at tt on
+one thread (`make timing` at commit f97d1f9). The plan's target is 1.5 CPU-s.
+Slow mode misses it because its step is held to 1 ns, without which ngspice
+lost convergence at ss_cold (see doc/failures.rst). The decks run at a
+relative tolerance of 1e-3, which halves their time against the 1e-4 that the
+block benches use.
+
+WHOLE_RUN_PLACEHOLDER
 
 ## Tools
 
