@@ -23,8 +23,10 @@ OUT = Path("doc/plots")
 
 def settle_run(sre):
     folder = Path(f"build/plots/settle_sre{sre}")
+    # signoff sim exits non-zero whenever a row misses (settling with the enhancer off, say),
+    # so the run is judged by the data it left
     subprocess.run(["signoff", "sim", CONFIG, "settle", "-j", "1", "--samples", "0", "--corner", "tt",
-                    "--at", "slow=0", "--at", f"sre={sre}", "--out", str(folder)], check=True)
+                    "--at", "slow=0", "--at", f"sre={sre}", "--out", str(folder)])
     found = sorted(folder.glob("spec/settle/*/settle.dat"))
     if len(found) != 1:
         raise SystemExit(f"{folder}: expected one settle.dat, found {len(found)}")

@@ -93,6 +93,18 @@ From `signoff run signoff/kemslewmod.toml` on commit test, every figure from the
 
 <!-- end of results -->
 
+## Settling of the first integrator
+
+![int1 step with the enhancer on and off](doc/plots/settle_tt.png)
+
+The plot shows int1's differential output through the stretched integrating
+phase of the settle bench at tt in fast mode, with the enhancer on and off
+(schematic, `make plots` at commit cb83b26, which writes the PNG). The
+enhancer brings the 0.6 V step into the 0.6 mV band in 8.2 ns, against
+21.6 ns without it. The first dip comes from the bottom plates switching
+before the OTA responds, and the overshoot from the enhancer turning off
+late.
+
 ## Budgets against the plan
 
 The first cut spends more current than the plan's budget in both OTAs, which
