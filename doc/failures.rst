@@ -173,8 +173,9 @@ First OTA: 47 dB of gain at tt
 The NMOS devices of sg13_lv have an Early voltage of only about 1.8 V even at
 L = 1 µm, which capped the folding node's resistance. The input pair went to
 L = 0.3 µm, the sinks to 2 µm and the cascodes to 1 µm, and the folding-node
-level was moved. The gain is now 50.3 dB at ss_hot in slow mode, the worst
-case, against 50 dB for the row and 56 dB for the plan's target. A
+level was moved. The gain is now 50.4 dB at ss_hot in slow mode, the worst
+case (CI run of commit cb83b26, schematic), against 50 dB for the row and
+56 dB for the plan's target. A
 gain-boosted NMOS cascode is the next step if more is needed.
 
 First OTA: folding node slow to recover after slewing
