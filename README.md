@@ -122,8 +122,8 @@ output branches 20 µA each, its own bias and the enhancer) against 170 µA,
 because its gain needs the low branch current and its settling needs the
 larger tail. ota2 draws about 156 µA against 60 µA, because with 7.5 µA
 branches it was still slewing at the end of p2. The plan's 56 dB gain target
-is missed (50.4 dB worst in the CI run of cb83b26, above the row's 50 dB), and so is its output range
-target at ss_hot in fast mode. The enhancer's two halves each have a current
+is missed (50.4 dB worst in the CI run of cb83b26, above the row's 50 dB),
+and so is its output range target at ss_hot in fast mode. The enhancer's two halves each have a current
 gain of 120 and peak at 250 to 470 µA, short of the plan's 0.5 mA, because a
 higher gain turns off late and overshoots.
 
@@ -133,9 +133,10 @@ The whole-modulator dc deck (4.75 reset cycles and 256 measured cycles) takes
 1.22 CPU-s a clock cycle in fast mode and 1.75 CPU-s in slow mode at tt on
 one thread (`make timing` at commit f97d1f9). The plan's target is 1.5 CPU-s.
 Slow mode misses it because its step is held to 1 ns, without which ngspice
-lost convergence at ss_cold (see doc/failures.rst). The decks run at a
-relative tolerance of 1e-3, which halves their time against the 1e-4 that the
-block benches use.
+lost convergence at ss_cold (see doc/failures.rst). The whole-modulator
+decks run at a relative tolerance of 1e-3, against the 1e-4 of the block
+benches. On a 35-cycle cut of the fast dc deck at tt that took 0.96 CPU-s a
+cycle instead of 2.4.
 
 The whole CI run (`.ci/run` on a clean clone of commit cb83b26, with 8 cores)
 took 24 min 20 s of wall time and 174 CPU-min, nearly all of it in
