@@ -163,4 +163,9 @@ Run the tests and the whole sign-off, as CI does:
 
     make test
 
-`make timing` measures the CPU time a clock cycle of the dc deck in both modes.
+`make timing` measures the CPU time a clock cycle of the dc deck in both modes,
+`make plots` redraws the settling plot and `make results` copies the table of
+the last `signoff run` into this README. `benches/clk.sp` is the clock
+generator's own testbench, outside signoff. It names no models, so a corner
+library of the kit must be added to run it in plain ngspice, and it prints the
+non-overlap, delays, phase widths, edges and supply current.
