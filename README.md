@@ -158,6 +158,9 @@ full scale, and print the bitstream mean and the power:
 
     make sim
 
+The line that starts with `dc tt` carries the mean and `power_mw` (0.29688
+and 0.7415 mW at commit cb83b26). The row lines after it judge every row at
+these settings, so the slow-mode power row shows as missed in a fast-mode run.
 `make sim CORNER=ss_hot SLOW=1 XIN=-0.5` picks another corner, mode or input.
 Run the tests and the whole sign-off, as CI does:
 
