@@ -50,8 +50,8 @@ def average_power(t, supply_current, vdd, start, end):
 
 # settling
 
-def settling_time(t, v, start, end, band):
-    """Time from `start` until v stays within `band` of its value at `end`."""
+def band_error(t, v, start, end, band):
+    """Times in [start, end] and |v - v(end)| at them."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if band <= 0:
@@ -60,8 +60,12 @@ def settling_time(t, v, start, end, band):
     inside = (t >= start) & (t <= end)
     if np.count_nonzero(inside) < 3:
         raise MeasurementError("too few samples in the settling window")
-    times = t[inside]
-    error = np.abs(v[inside] - final)
+    return t[inside], np.abs(v[inside] - final)
+
+
+def settling_time(t, v, start, end, band):
+    """Time from `start` until v stays within `band` of its value at `end`."""
+    times, error = band_error(t, v, start, end, band)
     outside = np.nonzero(error > band)[0]
     if outside.size == 0:
         raise MeasurementError("the output never leaves the band, so there is no step to time")
@@ -74,15 +78,7 @@ def settling_time(t, v, start, end, band):
 
 def recovery_time(t, v, start, end, band):
     """Time from `start` until v stays within `band` of its value at `end`; 0 if it never leaves."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if band <= 0:
-        raise MeasurementError("band must be positive")
-    final = value_at(t, v, end)
-    inside = (t >= start) & (t <= end)
-    if np.count_nonzero(inside) < 3:
-        raise MeasurementError("too few samples in the recovery window")
-    error = np.abs(v[inside] - final)
+    _, error = band_error(t, v, start, end, band)
     if np.all(error <= band):
         return 0.0
     return settling_time(t, v, start, end, band)
