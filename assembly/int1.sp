@@ -5,9 +5,18 @@
 * OTA
 * The VINP-side summing node GP drives INN, so O1P-O1N rises by half of VIN minus the
 * selected reference each p2. VLGP and VLGN are plain wires, the loop-gain break points.
-xota VDD VSS AINP AINN O1P O1N VCM IB1 IBS SRE_EN P1 P1B P2 P2B ota1
+xota VDD VSS AINP AINN O1P O1N VCM IB1 IBS SRE_EN P1 P1B P2 P2B CMC CMG SOURCEP SOURCEN SINKP SINKN ota1
 VLGP AINN GP dc 0
 VLGN AINP GN dc 0
+
+* ota1's CMFB sense node and gates, and its enhancer outputs, through plain wires
+* VLGC is the common-mode loop-gain break point of stab1, and the settle bench reads each
+* enhancer half's output current in the four others.
+VLGC CMG CMC dc 0
+VSRP SOURCEP O1P dc 0
+VSRN SOURCEN O1N dc 0
+VSKP O1P SINKP dc 0
+VSKN O1N SINKN dc 0
 
 * sampling capacitors, 4 units a side
 XCSP1 TP BP cap_cmim w=9.1u l=9.1u
@@ -42,6 +51,10 @@ XT1P TP P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u            ; about 0.55 kohm at VC
 XT2P TP P2 GP VSS sg13_lv_nmos w=8u l=0.13u              ; in the transfer path, about 0.3 kohm
 XT1N TN P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u            ; about 0.55 kohm at VCMI, ss_cold
 XT2N TN P2 GN VSS sg13_lv_nmos w=8u l=0.13u              ; in the transfer path, about 0.3 kohm
+* The top-plate switches close onto the virtual grounds, and their channel charge lifted
+* both of them by 20 mV at every P2 rise. Dummies of the same size on P2B return it.
+XT3P GP P2B GP VSS sg13_lv_nmos w=8u l=0.13u
+XT3N GN P2B GN VSS sg13_lv_nmos w=8u l=0.13u
 
 * input switches
 * At ss_cold and 1.08 V both halves of a mid-rail transmission gate are near threshold,

@@ -7,13 +7,13 @@ XMBP1 CKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     ; 2:1 for equal edges
 XMBN2 CK CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; drives one NOR input
 XMBP2 CK CKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1      ; 2:1 for equal edges
 
-* phase 1 gate, NOR of CKB and P2D
+* phase 1 gate, NOR of CKB and P2
 * The series PMOS are long on purpose. Their slow pull-up only delays the start of the phase,
 * which sets the non-overlap, while the end of the phase follows CLK through the fast NMOS.
 XMN1A N1 CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; ends the phase
-XMN1B N1 P2D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; feedback, same size
-XMP1A N1X CKB VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1      ; long for non-overlap
-XMP1B N1 P2D N1X VDD sg13_lv_pmos w=1u l=0.3u ng=1       ; long for non-overlap
+XMN1B N1 P2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; feedback, same size
+XMP1A N1X CKB VDD VDD sg13_lv_pmos w=1u l=0.35u ng=1      ; long for non-overlap
+XMP1B N1 P2 N1X VDD sg13_lv_pmos w=1u l=0.35u ng=1       ; long for non-overlap
 XMN1C M1 N1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1       ; sharpens the slow NOR edge
 XMP1C M1 N1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1       ; 2:1 for equal edges
 
@@ -34,7 +34,7 @@ XMP1H PC M1T VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1      ; 2:1 for equal edges
 * phase 1 bottom-plate delay
 * Only the rise of S1 is slow, so P1D ends late and still starts close behind P1.
 XMN1I S1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1     ; fast fall
-XMP1I S1 B1 VDD VDD sg13_lv_pmos w=0.5u l=0.4u ng=1      ; long for the rise delay
+XMP1I S1 B1 VDD VDD sg13_lv_pmos w=0.5u l=0.25u ng=1      ; long for the rise delay
 XMN1J T1 S1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1       ; sharpens the slow edge
 XMP1J T1 S1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1       ; 2:1 for equal edges
 
@@ -48,11 +48,15 @@ XMP1M P1D U1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4      ; 2:1 for equal edges
 XMN1N P1DB T1T VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4    ; 400 fF line with the wide input gates
 XMP1N P1DB T1T VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4    ; 2:1 for equal edges
 
-* phase 2 gate, NOR of CK and P1D
+* phase 2 gate, NOR of CK and P1
+* Each phase waits for the other's early line only. P2 may close while P1D still holds the
+* bottom plates on the input, which moves no charge because the top plate sits at VCMI, and
+* the references connect on P2D, after P1D has fallen. This took 0.5 ns off the start of the
+* transfer at ss_cold.
 XMN2A N2 CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1     ; ends the phase
-XMN2B N2 P1D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; feedback, same size
-XMP2A N2X CK VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1       ; long for non-overlap
-XMP2B N2 P1D N2X VDD sg13_lv_pmos w=1u l=0.3u ng=1       ; long for non-overlap
+XMN2B N2 P1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; feedback, same size
+XMP2A N2X CK VDD VDD sg13_lv_pmos w=1u l=0.35u ng=1       ; long for non-overlap
+XMP2B N2 P1 N2X VDD sg13_lv_pmos w=1u l=0.35u ng=1       ; long for non-overlap
 XMN2C M2 N2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1       ; sharpens the slow NOR edge
 XMP2C M2 N2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1       ; 2:1 for equal edges
 
@@ -68,7 +72,7 @@ XMP2G P2B B2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      ; 2:1 for equal edges
 
 * phase 2 bottom-plate delay
 XMN2I S2 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1     ; fast fall
-XMP2I S2 B2 VDD VDD sg13_lv_pmos w=0.5u l=0.4u ng=1      ; long for the rise delay
+XMP2I S2 B2 VDD VDD sg13_lv_pmos w=0.5u l=0.25u ng=1      ; long for the rise delay
 XMN2J T2 S2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1     ; sharpens the slow edge, larger for the DAC fan-out
 XMP2J T2 S2 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1       ; 2:1 for equal edges
 
