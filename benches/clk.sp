@@ -7,6 +7,7 @@
 .param vlo = {0.1 * vdd}
 .param vhi = {0.9 * vdd}
 .param dlate = 3n
+.param ramp = 2n
 
 * cycle k has CLK rising at t1k and falling at t2k
 .param t15 = {tstart + 5 * period}
@@ -16,7 +17,9 @@
 .param t17 = {tstart + 7 * period}
 
 * supply and inputs
-VDD vdd 0 {vdd}
+* The supply ramps up before the first clock edge, so the operating point at t = 0 is the
+* unpowered circuit and converges without stepping.
+VDD vdd 0 pwl(0 0 {ramp} {vdd})
 VCLK clks 0 pulse(0 {vdd} {tstart} 100p 100p {half - 100p} {period})
 RCLK clks clk 50
 
@@ -26,7 +29,7 @@ VD ds 0 pulse(0 {vdd} {tstart + dlate} 100p 100p {period - 100p} {2 * period})
 RD ds d 1k
 
 * RST held for the first three cycles
-VRST rsts 0 pwl(0 {vdd} {tstart + 3 * period + 2n} {vdd} {tstart + 3 * period + 2.1n} 0)
+VRST rsts 0 pwl(0 0 {ramp} {vdd} {tstart + 3 * period + 2n} {vdd} {tstart + 3 * period + 2.1n} 0)
 RRST rsts rst 1k
 
 XDUT vdd 0 clk d rst p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb pc rs rsb clkgen

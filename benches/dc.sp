@@ -4,44 +4,52 @@
 .include $ROOT/assembly/kemslewmod.sp
 
 .param period = {slow > 0.5 ? 200n : 25n}
+.param ramp = 20n
 .param release = {4.75 * period}
 .param tstop = {release + 256.5 * period}
 .param vcm = {vdd / 2}
 
 * supply and bias reference
-* The supply ramps up in the first 20 ns, inside the reset. A full-supply operating
-* point of the whole modulator does not always converge at ss_cold.
-VVDD vdd 0 pwl(0 0 20n {vdd})
-IREF vdd iref 10u
+* Every bench level ramps with the supply inside the reset, so the operating point
+* at t = 0 is the unpowered circuit and converges without stepping.
+VVDD vdd 0 pwl(0 0 {ramp} {vdd})
+IREF vdd iref pwl(0 0 {ramp} 10u)
 RREF vdd iref 10meg
 
 * references through 50 ohm
-VRP refp 0 {vcm + 0.3}
+VRP refp 0 pwl(0 0 {ramp} {vcm + 0.3})
 RRP refp vrefp 50
-VRN refn 0 {vcm - 0.3}
+VRN refn 0 pwl(0 0 {ramp} {vcm - 0.3})
 RRN refn vrefn 50
-VCM cmo 0 {vcm}
+VCM cmo 0 pwl(0 0 {ramp} {vcm})
 RCM cmo vcm 50
-VCI cmi 0 {vcm - 0.3}
+VCI cmi 0 pwl(0 0 {ramp} {vcm - 0.3})
 RCI cmi vcmi 50
 
 * input through 100 ohm a side
-VIP inp 0 {vcm + 0.3 * xin}
+VIP inp 0 pwl(0 0 {ramp} {vcm + 0.3 * xin})
 RIP inp vinp 100
-VIN inn 0 {vcm - 0.3 * xin}
+VIN inn 0 pwl(0 0 {ramp} {vcm - 0.3 * xin})
 RIN inn vinn 100
 
-* clock, 100 ps edges through 50 ohm; CLK high is p1
+* clock, 100 ps edges through 50 ohm, at the supply level; CLK high is p1
 VCK ck 0 pulse(0 {vdd} {period / 2} 100p 100p {period / 2 - 100p} {period})
-RCK ck clk 50
+BCK cks 0 v = v(ck) * v(vdd) / vdd
+RCK cks clk 50
 
 * static pins through 1 kohm; RST released in the middle of p1
-VSL sl 0 {slow * vdd}
+VSL sl 0 pwl(0 0 {ramp} {slow * vdd})
 RSL sl slow 1k
-VSE se 0 {vdd}
+VSE se 0 pwl(0 0 {ramp} {vdd})
 RSE se sre_en 1k
-VRS rs 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0)
+VRS rs 0 pwl(0 0 {ramp} {vdd} {release} {vdd} {release + 100p} 0)
 RRS rs rst 1k
+
+* time-step breakpoints
+* The comparator decides in the first 2 ns of p1. Breakpoints every 0.5 ns there restart
+* the step short, because longer steps across the decision stopped ngspice at ss_cold
+* (time step too small at node iref).
+VBK brk 0 pulse(0 1 {period / 2 + 0.5n} 0.5n 0.5n 0.5n {period})
 
 xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi iref clk slow sre_en rst dout doutb kemslewmod
 
@@ -49,9 +57,10 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi iref clk slow sre_en rst dout doutb ke
 CDO dout 0 5f
 CDB doutb 0 5f
 
-* The loop needs the bitstream, not 0.01% waveforms, and the looser tolerance
-* halves the run time.
-.options reltol=1e-3
+* The loop needs the bitstream, not 0.01% waveforms, and the looser tolerances
+* halve the run time. KLU is kept to the transient decks because it breaks .noise.
+.options reltol=1e-3 trtol=14
+.options klu
 
 * Without a tiny shunt on every node the operating point of the whole modulator
 * fails at ss_cold (trouble with node iref), even though the circuit is fine.
@@ -59,9 +68,10 @@ CDB doutb 0 5f
 
 .save v(clk) v(dout) v(rst) vvdd#branch v(vcmi)
 + v(xdut.xint1.ainp) v(xdut.xint1.ainn) v(xdut.xint2.ainp) v(xdut.xint2.ainn)
-* The step is held to 1 ns in slow mode too. With 4 ns steps ngspice lost
-* convergence at a p1 edge at ss_cold.
-.tran 0.1n {tstop} 0 {min(period / 50, 1n)}
+* The clock edges and VBK's corners are breakpoints, after which ngspice restarts from a
+* short step, so the largest step can grow to a fiftieth of the period in between (4 ns in
+* slow mode).
+.tran 0.1n {tstop} 0 {period / 50}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -65,7 +65,7 @@ LHN o1n hn {lci}
 VHN hn xint1.gn {vcm - vcmi}
 RKP o1p km {rcm} noisy=0
 RKN o1n km {rcm} noisy=0
-VKM km xint1.xota.cmc 0
+VKM km xint1.cmc 0
 LHP2 o2p hp2 {lci}
 VHP2 hp2 xint2.vgp {vcm - vcmi}
 LHN2 o2n hn2 {lci}

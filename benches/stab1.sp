@@ -5,7 +5,9 @@
 .param vcm = {vdd / 2}
 .param vcmi = {vcm - 0.3}
 .param lci = 1e6
-.param rcm = 100meg
+* Through 100 Mohm the junction leakage at CMC moved the p1 operating point 20 mV at
+* ss_hot in the slow mode, so the sense closure is 10 Mohm and the weaker rerun 100 Mohm.
+.param rcm = 10meg
 
 * supply and bias
 VVDD vdd 0 {vdd}
@@ -85,7 +87,7 @@ LHN o1n hn {lci}
 VHN hn xint1.gn {vcm - vcmi}
 RKP o1p km {rcm} noisy=0
 RKN o1n km {rcm} noisy=0
-VKM km xint1.xota.cmc 0
+VKM km xint1.cmc 0
 
 * DC closure of int2, the same way
 LHP2 o2p hp2 {lci}
@@ -100,7 +102,7 @@ VKM2 km2 xint2.xamp.cmd 0
 * current injection for the double-injection method
 IDP 0 xint1.ainn dc 0 ac 0
 IDN 0 xint1.ainp dc 0 ac 0
-ICM 0 xint1.xota.cmg dc 0 ac 0
+ICM 0 xint1.cmg dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -240,16 +242,16 @@ foreach run 0 1
     * With OUTP shorted to OUTN and both inputs on VCMI, the CMFB loop is the only loop
     * left in reset, so its margin there is the reset margin.
     if $state ne 1
-      alter @v.xint1.xota.vlgc[acmag] = 1
+      alter @v.xint1.vlgc[acmag] = 1
       ac dec 20 1k 10g
-      let cv1 = v(xint1.xota.cmg)
-      let ci1 = -i(v.xint1.xota.vlgc)
+      let cv1 = v(xint1.cmg)
+      let ci1 = -i(v.xint1.vlgc)
       set first = $curplot
-      alter @v.xint1.xota.vlgc[acmag] = 0
+      alter @v.xint1.vlgc[acmag] = 0
       alter @icm[acmag] = 1
       ac dec 20 1k 10g
-      let cv2 = v(xint1.xota.cmg)
-      let ci2 = -i(v.xint1.xota.vlgc)
+      let cv2 = v(xint1.cmg)
+      let ci2 = -i(v.xint1.vlgc)
       alter @icm[acmag] = 0
       let cv1 = {$first}.cv1
       let ci1 = {$first}.ci1

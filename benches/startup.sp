@@ -37,21 +37,30 @@ VSE se 0 pwl(0 0 {ramp} {vdd})
 RSE se sre_en 1k
 RRS rst 0 1k
 
+* time-step breakpoints
+* The comparator decides in the first 2 ns of p1. Breakpoints every 0.5 ns there restart
+* the step short, because longer steps across the decision stopped ngspice at ss_cold
+* (time step too small at node iref).
+VBK brk 0 pulse(0 1 {period / 2 + 0.5n} 0.5n 0.5n 0.5n {period})
+
 xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi iref clk slow sre_en rst dout doutb kemslewmod
 CDO dout 0 5f
 CDB doutb 0 5f
 
-* Common modes within 30 mV need no 0.01% waveforms, so the looser tolerance serves.
-.options reltol=1e-3
+* Common modes within 30 mV need no 0.01% waveforms, so the looser tolerances serve.
+* KLU is kept to the transient decks because it breaks .noise.
+.options reltol=1e-3 trtol=14
+.options klu
 
 * Without a tiny shunt on every node the operating point of the whole modulator
 * fails at ss_cold (trouble with node iref), even though the circuit is fine.
 .options rshunt=1e13
 
 .save v(vdd) v(clk) v(vcm) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
-* The step is held to 1 ns in slow mode too. With 4 ns steps ngspice lost
-* convergence at a p1 edge at ss_cold.
-.tran 0.1n {tstop} 0 {min(period / 50, 1n)}
+* The clock edges and VBK's corners are breakpoints, after which ngspice restarts from a
+* short step, so the largest step can grow to a fiftieth of the period in between (4 ns in
+* slow mode).
+.tran 0.1n {tstop} 0 {period / 50}
 .control
 set wr_singlescale
 set wr_vecnames
