@@ -35,10 +35,27 @@ def window_error(x, cycles=256, first=1, state=(0.0, 0.0)):
     return float(np.mean(decisions) - x)
 
 
-def window_envelope(center, spread=0.01, points=41, cycles=256):
-    """Worst |window error| from a clean reset over inputs center +/- spread, either first decision."""
-    worst = 0.0
-    for x in np.linspace(center - spread, center + spread, points):
-        for first in (1, -1):
-            worst = max(worst, abs(window_error(x, cycles, first)))
-    return worst
+def window_errors(x, cycles=256, first=1):
+    """window_error() from a clean reset for every DC input in the array x at once."""
+    k = COEFFICIENTS
+    x = np.asarray(x, dtype=float)
+    y1 = np.zeros_like(x)
+    y2 = np.zeros_like(x)
+    total = np.zeros_like(x)
+    for n in range(cycles):
+        v = np.full_like(x, first) if n == 0 else np.where(y2 >= 0, 1.0, -1.0)
+        total += v
+        y1, y2 = y1 + k["a1"] * (x - v), y2 + k["a2"] * y1 - k["b2"] * v + k["c"] * x
+    return total / cycles - x
+
+
+def window_envelope(center, spread=0.01, points=400001, cycles=256):
+    """Worst |window error| from a clean reset over inputs center +/- spread, either first decision.
+
+    The error is a sawtooth in x with ever finer teeth, so the worst case needs a
+    fine grid. At 41 points it reads 0.0056 at 0.3 against 0.0064 at the default
+    400001 points (a step of 5e-8 FS), which a ten times finer grid moves by less
+    than 1e-7.
+    """
+    x = np.linspace(center - spread, center + spread, points)
+    return max(float(np.max(np.abs(window_errors(x, cycles, first)))) for first in (1, -1))

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .waveform import MeasurementError, crossings, value_at
+from .waveform import MeasurementError, crossings, ordered_time, value_at
 
 
 # bitstream
@@ -35,8 +35,10 @@ def bitstream_mean(bits):
 
 def average_power(t, supply_current, vdd, start, end):
     """VDD times the supply current averaged over [start, end], with the current flowing out of the supply."""
-    t = np.asarray(t, dtype=float)
+    t = ordered_time(t)
     supply_current = np.asarray(supply_current, dtype=float)
+    if supply_current.shape != t.shape or not np.all(np.isfinite(supply_current)):
+        raise MeasurementError("supply current does not match its time or is not finite")
     if not end > start:
         raise MeasurementError("empty power window")
     if start < t[0] or end > t[-1]:
@@ -130,6 +132,12 @@ def startup_cycles(sample_times, deviations, ramp_end, period, run_cycles, band=
     deviations = np.atleast_2d(np.asarray(deviations, dtype=float))
     if deviations.shape[1] != sample_times.size or sample_times.size == 0:
         raise MeasurementError("samples and times do not match")
+    if not (np.all(np.isfinite(deviations)) and np.all(np.isfinite(sample_times))):
+        raise MeasurementError("non-finite samples")
+    if np.any(np.diff(sample_times) <= 0):
+        raise MeasurementError("sample times must rise")
+    if not (period > 0 and band > 0):
+        raise MeasurementError("period and band must be positive")
     after = sample_times > ramp_end
     if not np.any(after):
         raise MeasurementError("no sample after the ramp")

@@ -1,8 +1,9 @@
-"""Datasheet plots, made from fresh schematic runs of the project's benches.
+"""Datasheet plots, made from fresh runs of the project's benches.
 
-Run from the project root as `python3 -m kemslewmod.plots`. It writes
-doc/plots/settle_tt.png: int1's differential output through the stretched
-integrating phase at typical in fast mode, with the enhancer on and off.
+Run from the project root as `python3 -m kemslewmod.plots` after `make layout`. It writes
+doc/plots/settle_tt.png: int1's differential output through the full-scale step of the
+settle bench at typical in fast mode, with the enhancer on and off, on ota1's extracted
+netlist.
 """
 
 import subprocess
@@ -43,7 +44,8 @@ def main():
         falls = crossings(t, clock, 0.6, -1)
         rises = crossings(t, clock, 0.6, 1)
         lows = [(fall, rises[rises > fall][0]) for fall in falls if np.any(rises > fall)]
-        start, end = max(lows, key=lambda low: low[1] - low[0])
+        shortest = min(end - start for start, end in lows)
+        start, end = [low for low in lows if low[1] - low[0] > 1.5 * shortest][-1]
         window = (t >= start - 2e-9) & (t <= start + 20e-9)
         label = "enhancer on" if sre else "enhancer off"
         upper.plot((t[window] - start) * 1e9, column(table, "od")[window], style, label=label)
@@ -55,7 +57,7 @@ def main():
     lower.set_ylabel("|error| (V)")
     lower.set_xlabel("time from the CLK fall (ns)")
     upper.legend()
-    upper.set_title("int1 step of 0.6 V, tt, fast mode (schematic)")
+    upper.set_title("int1 step of 0.6 V, tt, fast mode (ota1 extracted)")
     figure.tight_layout()
     figure.savefig(OUT / "settle_tt.png", dpi=80)
     return 0

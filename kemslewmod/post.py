@@ -10,14 +10,24 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, spectrum
 from .waveform import MeasurementError, column, crossings, read_row, read_table, value_at
 
 WINDOW_CYCLES = 256
 STARTUP_BAND = 0.03
 SETTLE_BAND = 0.6e-3
+SETTLE_STEP_UNIT = 0.2
+SETTLE_STEP_TOLERANCE = 0.03
+STRETCH_FACTOR = 1.5
+MAIN_STEP = "0p6"
+REST_WINDOW = 2e-9
+PHASE_SEARCH = 5e-9
 SAMPLING_START = 3
 OP_LIMIT = 0.02
+SINE_SETTLING = 64
+SINE_CYCLES = 4096
+SINE_BIN = 5
+SIGNAL_BAND = 156e3
 
 
 def parameter(name):
@@ -72,40 +82,150 @@ def startup(directory):
     return {"cycles": cycles, "run_cycles": run_cycles}
 
 
+def sine(directory):
+    table = read_table(directory / "sine.dat")
+    vdd = parameter("vdd")
+    t = column(table, "time")
+    clock = column(table, "v(clk)")
+    release = one_edge(t, column(table, "v(rst)"), vdd / 2, -1, "RST release")
+    falls = crossings(t, clock, vdd / 2, -1)
+    falls = falls[falls > release]
+    if falls.size <= SINE_SETTLING:
+        raise MeasurementError(f"{falls.size} clock falls after RST release, "
+                               f"{SINE_SETTLING + SINE_CYCLES} needed")
+    bits, times = measure.sample_bits(t, clock, column(table, "v(dout)"), vdd,
+                                      falls[SINE_SETTLING - 1], SINE_CYCLES)
+    rate = 1 / float(np.median(np.diff(times)))
+    return spectrum.bitstream(bits, SINE_BIN, SIGNAL_BAND, rate)
+
+
+def step_name(step_v):
+    """Name of a nominal step: 0p2 for +0.2 V, m0p6 for -0.6 V."""
+    nominal = round(step_v / SETTLE_STEP_UNIT) * SETTLE_STEP_UNIT
+    if nominal == 0 or abs(step_v - nominal) > SETTLE_STEP_TOLERANCE:
+        raise MeasurementError(f"a step of {step_v:.4f} V is no multiple of {SETTLE_STEP_UNIT} V")
+    return ("m" if nominal < 0 else "") + f"{abs(nominal):.1f}".replace(".", "p")
+
+
 def settle(directory):
     table = read_table(directory / "settle.dat")
     vdd = parameter("vdd")
     t = column(table, "time")
     clock = column(table, "v(clk)")
     od = column(table, "od")
+    cm = column(table, "cm")
+    isrc = column(table, "isrc")
+    isnk = column(table, "isnk")
     falls = crossings(t, clock, vdd / 2, -1)
     rises = crossings(t, clock, vdd / 2, 1)
+
+    # Integrating phases stretched beyond a normal half period are the measured steps.
     lows = [(fall, rises[rises > fall][0]) for fall in falls if np.any(rises > fall)]
     if not lows:
         raise MeasurementError("no complete integrating phase in the record")
-    start, end = max(lows, key=lambda low: low[1] - low[0])
-    after = falls[falls > end]
+    normal = min(end - start for start, end in lows)
+    steps = [(start, end) for start, end in lows if end - start > STRETCH_FACTOR * normal]
+    if not steps:
+        raise MeasurementError("no stretched integrating phase in the record")
+    after = falls[falls > steps[-1][1]]
     if after.size == 0:
         raise MeasurementError("the record stops before the recovery phase ends")
 
-    window = (t >= start) & (t <= end)
-    cm = column(table, "cm")
+    figures = {}
+    for start, end in steps:
+        window = (t >= start) & (t <= end)
+        step_v = float(value_at(t, od, end) - value_at(t, od, start))
+        name = step_name(step_v)
+        if f"t_settle_{name}_ns" in figures:
+            raise MeasurementError(f"two steps of {name} V in the record")
+        source = float(np.max(isrc[window])) * 1e6
+        sink = float(np.max(isnk[window])) * 1e6
+        figures[f"t_settle_{name}_ns"] = measure.settling_time(t, od, start, end, SETTLE_BAND) * 1e9
+        figures[f"cm_excursion_{name}_mv"] = float(np.max(np.abs(cm[window] - value_at(t, cm, start)))) * 1e3
+        figures[f"isrc_peak_{name}_ua"] = source
+        figures[f"isnk_peak_{name}_ua"] = sink
+        figures[f"enhancer_mismatch_{name}_pct"] = peak_mismatch(source, sink)
+        rest = (t >= end - REST_WINDOW) & (t <= end)
+        figures[f"enhancer_rest_{name}_na"] = float(max(np.max(np.abs(isrc[rest])),
+                                                        np.max(np.abs(isnk[rest])))) * 1e9
+    if f"t_settle_{MAIN_STEP}_ns" not in figures:
+        raise MeasurementError(f"the record has no {MAIN_STEP} V step")
+
+    figures.update(phase_timing(t, table, vdd, steps))
+
+    # The last step is the full-scale one that the binding row judges.
+    start, end = steps[-1]
+    if step_name(float(value_at(t, od, end) - value_at(t, od, start))) != MAIN_STEP:
+        raise MeasurementError(f"the last step is not the {MAIN_STEP} V one")
+    names = [name for name in figures if name.startswith("t_settle_")]
+    mismatches = [figures[name] for name in figures if name.startswith("enhancer_mismatch_")]
+
     # The charge is sampled when CLK falls, just before the internal P1 edge, whose
     # feedthrough is not a settling error. The first three samples are taken while the
     # bias is still coming up.
     sampled = falls[SAMPLING_START:]
     if sampled.size < 4:
         raise MeasurementError(f"{sampled.size} p1 samples after the bias start-up, 4 or more expected")
-    return {
-        "t_settle_ns": measure.settling_time(t, od, start, end, SETTLE_BAND) * 1e9,
+    figures.update({
+        "t_settle_ns": figures[f"t_settle_{MAIN_STEP}_ns"],
+        "t_settle_steps_ns": max(figures[name] for name in names),
         "step_v": float(value_at(t, od, end) - value_at(t, od, start)),
-        "cm_excursion_mv": float(np.max(np.abs(cm[window] - value_at(t, cm, start)))) * 1e3,
-        "isrc_peak_ua": float(np.max(column(table, "isrc")[window])) * 1e6,
-        "isnk_peak_ua": float(np.max(column(table, "isnk")[window])) * 1e6,
+        "cm_excursion_mv": figures[f"cm_excursion_{MAIN_STEP}_mv"],
+        "isrc_peak_ua": figures[f"isrc_peak_{MAIN_STEP}_ua"],
+        "isnk_peak_ua": figures[f"isnk_peak_{MAIN_STEP}_ua"],
+        "enhancer_mismatch_pct": max(mismatches),
+        "enhancer_rest_na": max(figures[name] for name in figures if name.startswith("enhancer_rest_")),
         "p1_recovery_ns": measure.recovery_time(t, od, end, float(after[0]), SETTLE_BAND) * 1e9,
         "sample_err_mv": abs(measure.worst_at(t, (column(table, "sp_err"), column(table, "sn_err")),
                                               sampled)) * 1e3,
-    }
+    })
+    return figures
+
+
+def phase_timing(t, table, vdd, steps):
+    """Delay from the CLK fall to the reference switches closing, the shortest gaps between
+    the top-plate phases and between the bottom-plate ones, and the shortest delay of a
+    bottom-plate switch opening behind its top plate, over every step."""
+    level = vdd / 2
+
+    def edge(name, direction, after, before):
+        found = crossings(t, column(table, name), level, direction)
+        found = found[(found > after) & (found < before)]
+        return float(found[0]) if found.size else None
+
+    delays, top, bottom, late = [], [], [], []
+    for start, end in steps:
+        limit = start + PHASE_SEARCH
+        p1_off = edge("v(p1)", -1, start - PHASE_SEARCH, limit)
+        p1d_off = edge("v(p1d)", -1, start - PHASE_SEARCH, limit)
+        p2_on = edge("v(p2)", 1, start, limit)
+        references = [time for time in (edge("v(dp)", 1, start, limit), edge("v(dn)", 1, start, limit))
+                      if time is not None]
+        if None in (p1_off, p1d_off, p2_on) or len(references) != 1:
+            raise MeasurementError(f"the phases at the step from {start * 1e9:.1f} ns are not one each")
+        reference_on = references[0]
+        active = "v(dp)" if edge("v(dp)", 1, start, limit) is not None else "v(dn)"
+        limit = end + PHASE_SEARCH
+        p2_off = edge("v(p2)", -1, end - PHASE_SEARCH, limit)
+        reference_off = edge(active, -1, end - PHASE_SEARCH, limit)
+        p1_on = edge("v(p1)", 1, end, limit)
+        p1d_on = edge("v(p1d)", 1, end, limit)
+        if None in (p2_off, reference_off, p1_on, p1d_on):
+            raise MeasurementError(f"the phases at the end of the step at {end * 1e9:.1f} ns are not one each")
+        delays.append(reference_on - start)
+        top += [p2_on - p1_off, p1_on - p2_off]
+        bottom += [reference_on - p1d_off, p1d_on - reference_off]
+        late += [p1d_off - p1_off, reference_off - p2_off]
+    return {"phase_delay_ns": max(delays) * 1e9, "nonoverlap_ns": min(top) * 1e9,
+            "bottom_nonoverlap_ns": min(bottom) * 1e9, "bottom_delay_ns": min(late) * 1e9}
+
+
+def peak_mismatch(source, sink):
+    """Difference of the two halves' peaks in percent of the larger one."""
+    larger = max(source, sink)
+    if larger <= 0:
+        raise MeasurementError("neither enhancer half delivered current")
+    return abs(source - sink) / larger * 100
 
 
 def operating_point(path):
@@ -141,7 +261,7 @@ def psrr(directory):
 
 
 BENCHES = {"dc": dc, "startup": startup, "settle": settle, "stab1": stab1, "stab2": stab2,
-           "psrr": psrr}
+           "psrr": psrr, "sine": sine}
 
 
 def main(argv):

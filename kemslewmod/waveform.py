@@ -31,6 +31,8 @@ def read_table(path):
         raise MeasurementError(f"{path}: rows do not match the {len(names)} column names")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: non-finite values")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasurementError(f"{path}: {names[0]} runs backwards")
 
     table = {}
     column = 0
@@ -80,8 +82,11 @@ def column(table, name):
 
 def crossings(t, v, level, direction):
     """Times at which v crosses level, rising (+1) or falling (-1), by linear interpolation."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float) - level
+    t = ordered_time(t)
+    v = np.asarray(v, dtype=float)
+    if v.shape != t.shape or not np.all(np.isfinite(v)):
+        raise MeasurementError("waveform does not match its time or is not finite")
+    v = v - level
     if direction > 0:
         index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
     else:
@@ -90,10 +95,25 @@ def crossings(t, v, level, direction):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def value_at(t, v, when):
+def ordered_time(t):
     t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise MeasurementError("a record needs two or more time points")
+    if not np.all(np.isfinite(t)):
+        raise MeasurementError("time is not finite")
     if np.any(np.diff(t) < 0):
         raise MeasurementError("time is not monotonic")
+    return t
+
+
+def value_at(t, v, when):
+    t = ordered_time(t)
+    v = np.asarray(v, dtype=float)
+    when = np.asarray(when, dtype=float)
+    if v.shape != t.shape or not np.all(np.isfinite(v)):
+        raise MeasurementError("waveform does not match its time or is not finite")
+    if when.size == 0 or not np.all(np.isfinite(when)):
+        raise MeasurementError("no finite sample time")
     if np.min(when) < t[0] or np.max(when) > t[-1]:
         raise MeasurementError("sample time outside the record")
     return np.interp(when, t, v)

@@ -19,9 +19,23 @@ def test_decision_sign_follows_input():
 
 
 def test_window_envelope_from_reset_used_by_the_dc_budget():
-    # the DC error budget takes 0.006 of mean from a clean reset
-    for center in (0.3, -0.5, 0.5):
-        assert loop.window_envelope(center) <= 0.006
+    # worst 256-cycle window error from a clean reset, inputs within 0.01 FS
+    assert loop.window_envelope(0.3) == pytest.approx(0.006423, abs=2e-6)
+    for center in (-0.5, 0.5):
+        assert loop.window_envelope(center) == pytest.approx(0.006849, abs=2e-6)
+
+
+def test_window_envelope_grid_is_fine_enough():
+    # a coarse grid misses the narrow teeth of the error
+    assert loop.window_envelope(0.3, points=41) < 0.0057
+    assert loop.window_envelope(0.3, points=40001) == pytest.approx(loop.window_envelope(0.3), abs=1e-6)
+
+
+def test_window_envelope_matches_the_loop_run():
+    for x in np.linspace(0.29, 0.31, 7):
+        for first in (1, -1):
+            assert loop.window_errors(np.array([x]), 256, first)[0] == pytest.approx(
+                loop.window_error(x, 256, first), abs=1e-12)
 
 
 def test_arbitrary_state_can_exceed_the_reset_envelope():

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from kemslewmod import measure
-from kemslewmod.waveform import MeasurementError, read_row, read_table
+from kemslewmod.waveform import MeasurementError, column, crossings, read_row, read_table, value_at
 
 
 # bitstream mean
@@ -55,6 +55,29 @@ def test_undecided_dout_fails():
         measure.sample_bits(t, clock, dout, 1.2, 0.0, 16)
 
 
+def test_dout_near_mid_rail_at_one_fall_fails():
+    # 0.25 and 0.75 of VDD are still undecided; 0.15 and 0.85 are logic levels
+    for level, decided in ((0.25, False), (0.75, False), (0.15, True), (0.85, True)):
+        t, clock, dout = clock_and_bits([1, -1] * 16)
+        dout[(t > 9.4 * 25e-9) & (t < 9.6 * 25e-9)] = level * 1.2
+        if decided:
+            measure.sample_bits(t, clock, dout, 1.2, 0.0, 30)
+        else:
+            with pytest.raises(MeasurementError):
+                measure.sample_bits(t, clock, dout, 1.2, 0.0, 30)
+
+
+def test_bits_of_a_garbled_record_fail():
+    t, clock, dout = clock_and_bits([1, -1] * 16)
+    dout[301] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.sample_bits(t, clock, dout, 1.2, 0.0, 30)
+    t, clock, dout = clock_and_bits([1, -1] * 16)
+    t[500:502] = t[500:502][::-1]
+    with pytest.raises(MeasurementError):
+        measure.sample_bits(t, clock, dout, 1.2, 0.0, 30)
+
+
 def test_mean_rejects_garbled_bits():
     with pytest.raises(MeasurementError):
         measure.bitstream_mean([1, 0, -1])
@@ -82,6 +105,17 @@ def test_power_window_outside_record_fails():
         measure.average_power(t, np.ones_like(t), 1.2, 0.5e-6, 2e-6)
     with pytest.raises(MeasurementError):
         measure.average_power(t, np.ones_like(t), 1.2, 0.6e-6, 0.5e-6)
+
+
+def test_power_of_a_garbled_record_fails():
+    t = np.linspace(0, 1e-6, 101)
+    current = np.ones_like(t)
+    current[40] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.average_power(t, current, 1.2, 0.2e-6, 0.8e-6)
+    t[50:52] = t[50:52][::-1]
+    with pytest.raises(MeasurementError):
+        measure.average_power(t, np.ones_like(t), 1.2, 0.2e-6, 0.8e-6)
 
 
 # settling
@@ -233,6 +267,13 @@ def test_startup_settling_at_twenty_cycles():
     assert measure.startup_cycles(times, [np.zeros_like(times), deviation], 1e-6, 25e-9, 128) == 20
 
 
+def test_startup_counts_to_the_first_sample_back_in_the_band():
+    # last outside at 20.0 cycles, back in at 20.5, so 21
+    times = phase_samples()
+    deviation = np.where(times < 1e-6 + 20.25 * 25e-9, 0.2, 0.01)
+    assert measure.startup_cycles(times, [deviation], 1e-6, 25e-9, 128) == 21
+
+
 def test_startup_takes_the_later_of_two_blocks():
     times = phase_samples()
     first = np.where(times < 1e-6 + 10 * 25e-9, -0.1, 0.0)
@@ -263,6 +304,44 @@ def test_startup_garbled_input_fails():
         measure.startup_cycles(times, np.zeros((1, times.size)), 1e-3, 25e-9, 128)
 
 
+def test_startup_non_finite_or_unordered_samples_fail():
+    times = phase_samples()
+    deviation = np.zeros((1, times.size))
+    deviation[0, 10] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.startup_cycles(times, deviation, 1e-6, 25e-9, 128)
+    with pytest.raises(MeasurementError):
+        measure.startup_cycles(times[::-1], np.zeros((1, times.size)), 1e-6, 25e-9, 128)
+
+
+# edges and samples
+
+def test_crossings_and_values_of_a_ramp():
+    t = np.linspace(0, 4, 9)
+    v = np.array([0, 1, 2, 1, 0, 1, 2, 1, 0], dtype=float)
+    assert list(crossings(t, v, 1.5, 1)) == pytest.approx([0.75, 2.75])
+    assert list(crossings(t, v, 1.5, -1)) == pytest.approx([1.25, 3.25])
+    assert value_at(t, v, 0.25) == pytest.approx(0.5)
+
+
+def test_crossings_and_values_of_bad_records_fail():
+    t = np.linspace(0, 4, 9)
+    v = np.array([0, 1, 2, 1, 0, 1, 2, 1, 0], dtype=float)
+    backwards = t.copy()
+    backwards[3:5] = backwards[3:5][::-1]
+    garbled = v.copy()
+    garbled[2] = np.nan
+    for times, values in ((backwards, v), (t, garbled), (t[:1], v[:1]), (t, v[:5])):
+        with pytest.raises(MeasurementError):
+            crossings(times, values, 1.5, 1)
+        with pytest.raises(MeasurementError):
+            value_at(times, values, 0.25)
+    with pytest.raises(MeasurementError):
+        value_at(t, v, [1.0, np.nan])
+    with pytest.raises(MeasurementError):
+        value_at(t, v, 4.5)
+
+
 # data files
 
 def test_read_table_real_and_complex(tmp_path):
@@ -283,6 +362,24 @@ def test_read_table_missing_or_garbled_fails(tmp_path):
     path.write_text(" time v(a)\n 0 1 2\n 1 2 3\n 2 3 4\n")
     with pytest.raises(MeasurementError):
         read_table(path)
+
+
+def test_read_table_short_or_backwards_fails(tmp_path):
+    path = tmp_path / "data.dat"
+    path.write_text(" time v(a)\n 0 1\n 1 2\n")
+    assert list(read_table(path)["v(a)"]) == [1, 2]
+    for text in ("", " time v(a)\n", " time v(a)\n 0 1\n", " time v(a)\n 0 1\n 2 2\n 1 3\n",
+                 " time v(a)\n 0 1\n 1 inf\n 2 3\n", " time v(a)\n 0 1\n 1 2 3\n 2 3\n"):
+        path.write_text(text)
+        with pytest.raises(MeasurementError):
+            read_table(path)
+
+
+def test_missing_column_fails():
+    table = {"time": np.zeros(3), "v(a)": np.ones(3)}
+    assert column(table, "v(a)") is table["v(a)"]
+    with pytest.raises(MeasurementError):
+        column(table, "v(b)")
 
 
 def test_read_row_takes_the_prefixed_columns(tmp_path):

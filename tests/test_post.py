@@ -5,6 +5,7 @@ import pytest
 
 from kemslewmod import post
 from kemslewmod.waveform import MeasurementError
+from test_settle import DELAYS, phase_lines
 
 
 def write_table(path, names, columns):
@@ -39,8 +40,10 @@ def settle_record(tau=1e-9, kick=5e-3, sink=600e-6, source=550e-6, sample_error=
     sp_err[(t > 45e-9) & (t < 55e-9)] = 1e-3
     sp_err[(t > 120e-9) & (t < 130e-9)] = sample_error[0]
     sn_err[(t > 120e-9) & (t < 130e-9)] = sample_error[1]
-    names = ["time", "v(clk)", "od", "cm", "isrc", "isnk", "p1", "sp_err", "sn_err"]
-    return names, [t, clock, od, cm, source * pulse, sink * pulse, clock.copy(), sp_err, sn_err]
+    names = ["time", "v(clk)", "od", "cm", "isrc", "isnk", "sp_err", "sn_err",
+             "v(p1)", "v(p1d)", "v(p2)", "v(p2d)", "v(dp)", "v(dn)"]
+    phases = phase_lines(t, clock, [0.6], [start], DELAYS)
+    return names, [t, clock, od, cm, source * pulse, sink * pulse, sp_err, sn_err] + phases
 
 
 def test_settle_figures(tmp_path, corner):
