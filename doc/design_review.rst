@@ -77,7 +77,11 @@ that bounds its worst value. A goal or row that misses is listed in
        0.012, so 5 mV of analog error fails the 2% row.
      - major
      - The measured window starts at RST release, where the ideal window
-       error is at most 0.006. Offset is budgeted at 3 mV on the worst seed.
+       error is at most 0.0064 at 0.3 FS and 0.0068 at ±0.5 FS. These come
+       from 400,001 inputs across ±0.01 FS, a grid on which the envelope no
+       longer moves when it is made ten times finer. The plan's 0.006 and a
+       first reading of 0.0056 on 41 inputs were too low. Offset is budgeted at 3 mV on the worst seed, so the DC
+       budget at 0.3 FS is 0.0134 against 0.02.
      - ``tests/test_loop.py`` asserts the envelope from reset and its excess
        from an arbitrary state; the dc post starts its window at RST
        release; row dc_accuracy_mismatch.
@@ -146,3 +150,178 @@ that bounds its worst value. A goal or row that misses is listed in
        most 0.06 mV, 0.01% of 0.6 V) at every corner. The bench samples 0,
        +0.1 V and -0.1 V a side and +FS, after either decision. The sndr row
        is not built yet and carries this rule in its pending reason.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole modulator in transistors was reviewed on its
+netlists. Each case below was shown by a run on those netlists, and each fix
+went in at its cause, with no limit or measurement band eased. Figures named
+"extracted" come from ota1's drawn layout (``make layout``, capacitance
+extracted by signoff); the others are from the schematic. Unless a case says
+otherwise, each figure is from a ``signoff sim`` run of the named bench at the
+named corner in the fast mode, with the enhancer enabled; the CI run's
+figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 30 33
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - ota1's 0.5u/1u CMFB refresh gates pass mid-rail levels with both
+       devices at or below threshold at ss_cold (about 430 kΩ on the refresh
+       capacitor, 55 ns against an 11.5 ns phase). int1's output common mode
+       sat 20 to 23 mV high at the phase ends, and start-up never settled at
+       ss_cold (127 cycles, the run length).
+     - critical
+     - Refresh gates 2u/4u. The startup bench at ss_cold went from 127 to 4
+       cycles (schematic). stab1 at ff_cold after the change gave 83.6° for
+       the CMFB loop and 85.2° in reset (schematic, before the layout).
+     - startup row at every corner, both modes, 30 mV band unchanged;
+       our own row int1_output_cm.
+   * - V2
+     - ota1's wire loads were estimates of 2 to 15 fF. With 10 fF more on
+       the folding nodes, the tail and the outputs and 4 fF more on each
+       enhancer node, settle_fast at ss_cold went from 9.34 to 10.55 ns.
+     - critical
+     - ota1 is drawn and its rows simulate the extracted netlist. The drawn
+       enhancer nodes carry about 20 fF each and the folding nodes about
+       60 fF. Three changes bought the time back: the phases wait only for
+       each other's early lines (0.5 ns at ss_cold), the tail went from
+       260 to 220 µA with 40 µA output branches (V5), and the enhancer was
+       retuned with the extracted capacitances in place (10 µA tails,
+       threshold at 0.6 of the tail, hold-offs of 12 µA and 3 µA). With the
+       old enhancer the extracted 0.6 V step took 11.06 ns at ss_cold.
+       Goals of 8.5 ns on the schematic and 9.0 ns extracted: the schematic
+       no longer carries wire loads, and the extracted figure misses 9.0 ns
+       at ss_hot (listed in ``signoff/pending``).
+     - settle_fast on the extracted netlist at every corner; our own goal
+       on it.
+   * - V3
+     - With a 260 µA tail each folding sink carried 144 µA at 80u/2u
+       (0.195 V of saturation voltage), so OUTN limited near 0.40 V at
+       ss_hot, and int1_range read 0.178 V a side.
+     - critical
+     - Not met. At 1.08 V and 105 C the four stacked devices of the output
+       branch need about 0.65 V of saturation voltage together, which leaves
+       at most about 0.22 V a side. Three attempts: sinks at half the current
+       density (0.168 V, the gain fell to 49.3 dB); PMOS devices at half the
+       density with cascodes at L = 2 µm (0.147 V, the p2 phase margin fell
+       to 41° at ff_cold and settling to 13 ns); folding-node and source
+       levels moved down (up to 0.214 V, with the gain below 50 dB). The
+       design keeps the gain row and lists the range with its best figure
+       that holds the gain.
+     - our own row int1_range at every corner, both modes.
+   * - V4
+     - In the slow mode at ss_hot the folding sinks sat at their knee
+       (0.140 V across against 0.145 V), because the triode device that
+       sets the folding-node level drops with the current.
+     - major
+     - Not met as a goal (52 dB). The level of a triode self-cascode
+       scales with the current, and a level from two devices at different
+       densities moves with the inversion level in the fast mode. Three
+       attempts: CMFB sinks at L = 1 µm (+0.6 dB), cascodes at L = 2 µm
+       (52 dB at ss_hot but no settling margin), two-density level
+       generators (the slow-mode gain fell). A level that holds in both
+       modes needs the SLOW state inside ota1, which is a new port. The
+       gain row itself holds at every corner in both modes.
+     - rows ota1_gain (kemslewmod) and ota1_dc_gain (ota1, extracted) in
+       both modes; our own goal of 52 dB on ota1_gain.
+   * - V5
+     - One folding node rose to 0.62 V and the other fell to 76 mV in a
+       transfer, the output common mode dipped 57 to 100 mV, and it jumped
+       49 mV at the P2 rise.
+     - major
+     - Two runs located the P2-edge jump at ss_cold: with the 8u top-plate
+       switches cut to 2u the virtual grounds' common-mode jump fell from
+       50 to 30 mV, and with the input switches cut to a third it fell to
+       38 mV. Dummies of the same size on P2B now return the top-plate
+       switches' channel charge (50 to 27 mV at ss_cold). The one-sided
+       slewing was cut by the 220 µA tail against 40 µA output branches.
+       With the estimated wire loads the 0.6 V step's excursion was 25 to
+       48 mV on the schematic. On the extracted netlist it is 58 to 70 mV,
+       so the 50 mV goal is missed (listed).
+     - our own row cm_excursion at every corner.
+   * - V6
+     - In the running modulator int1's steps are 0.21 to 0.39 V, where the
+       enhancer fired weakly or not at all; the bench stepped 0.6 V only.
+     - moderate
+     - The settle bench steps +0.2, +0.4, -0.6 and +0.6 V, each in a
+       stretched p2, and prints each step's settling time, each half's peak
+       current and their difference. With PMOS input pairs a sourcing path
+       has an even number of mirrors and a sinking path an odd one, so the
+       halves cannot share one structure. Retuning the threshold and the
+       hold-offs (five variants, and a sinking output of 1:5) brought the
+       0.4 V step from 9.94 to 9.14 ns at ss_cold, but the halves still
+       differ by up to 92% and the 0.4 V step misses 8.5 ns at ss_hot
+       (listed).
+     - our own rows settle_steps and enhancer_balance at every corner.
+   * - V7
+     - gain, psrr and stab1 set ota1's sense capacitors to the ideal
+       VCM - VBC through a source, so a refresh fault such as V1 could not
+       show there (the gain bench read 3.3 mV of common-mode error where the
+       clocked circuit sat 22 mV high).
+     - moderate
+     - The gain bench first clocks int1 for 24 cycles with ideal phases and
+       a D pattern of 1, 0, 0, 1, takes the sense-capacitor and Ci voltages
+       at the p2 ends of the last pattern and closes its loops with those.
+       It prints int1's output common mode at the phase ends against VCM.
+       The same pre-run in psrr and stab1 stopped ngspice with a time step
+       too small in the slow mode at ss_cold and ss_hot, so those two still
+       use the ideal voltages (listed).
+     - our own row int1_output_cm (goal: at most 10 mV) from the gain
+       bench, both modes, every corner.
+   * - V8
+     - The settle bench's operating point converged only through ngspice's
+       transient fallback in the CI run.
+     - moderate
+     - Every transient deck (dc, startup, settle, clk) ramps its references,
+       common modes, inputs, bias current and clock with the supply, and
+       none of them prints a gmin, source-stepping or transient-op fallback
+       at tt, ss_cold, ss_hot or ff_cold. The op of the AC benches still
+       needs dynamic gmin stepping at tt and ss_cold, where a ramp cannot
+       help (listed).
+     - the run logs; ``signoff/pending`` for the AC benches.
+   * - V9
+     - The clock generator's timing had been measured with 150 fF lines,
+       while int1's input gates load P1D and P1DB with about 400 fF, and
+       int1's input moved about 1.9 ns after the CLK fall at ss_hot.
+     - moderate
+     - The settle bench now measures the phases inside the running first
+       integrator: the CLK fall to the reference switch closing, both
+       non-overlaps and the bottom-plate delays. The top-plate non-overlap
+       is held to the plan's 0.3 ns and the bottom-plate delay to 0.2 ns at
+       ff_cold. The delay of about 1.6 ns at the slow corners misses the
+       budget's 1 ns (listed), because the non-overlap at ff_cold would go
+       with it.
+     - our own rows clock_nonoverlap, bottom_plate_delay and phase_delay
+       at every corner.
+   * - V10
+     - A trial of small slips in the measurement code found that about half
+       of them passed the tests. post.startup had no test at all, and
+       several readers accepted bad input.
+     - major
+     - Every post and reader has tests of known answer on synthetic
+       waveforms at the decks' own time step, which pin the choices of band,
+       period, window, reference and first sample, and readers refuse
+       non-finite values, time that runs backwards, a one-row table and
+       DOUT near mid-rail. A trial of 47 slips applied to scratch copies
+       failed a test in 46 cases; the one that passed changes nothing,
+       because the envelope is the same for either first decision.
+     - ``tests/``: test_measure, test_post, test_post_benches, test_settle,
+       test_spectrum, test_loop and test_results.
+   * - V11
+     - A -6 dBFS sine in the transistor-level modulator at ss_hot gave a
+       third harmonic that dominated the band and an SNDR below 72 dB.
+     - critical
+     - ``make sine CORNER=...`` runs it outside CI and prints the SNDR and
+       the largest in-band harmonic, with its post under test. The runs on
+       the final circuit are recorded in doc/crossings.rst. The single-block
+       runs that would locate the ss_hot harmonic were not made yet
+       (listed).
+     - doc/crossings.rst; ``signoff/pending``.

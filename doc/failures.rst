@@ -232,6 +232,11 @@ rising edge, a different one for each variant tried. A capacitor on IREF, a
 tighter tolerance, more iterations, a larger gmin or a looser abstol only
 moved the failure. Holding the largest step to 1 ns (it was period/50, 4 ns in
 slow mode) let the run finish, with the same mean as the fast mode.
+Later the cap gave way to breakpoints every 0.5 ns through the comparator's
+decision after each CLK rise, with a truncation-error tolerance of 14 and KLU,
+which keeps the step at a fiftieth of the period elsewhere. Neighbouring
+settings (a tolerance of 10 or 20 without the breakpoints, a 2 ns step cap)
+stopped with a time step too small at node iref.
 
 Enhancer: sinking half four times weaker than the sourcing half
 ---------------------------------------------------------------
@@ -260,3 +265,61 @@ the enhancer off, so the enhancer is not the cause), and the CMFB then holds
 it high for the rest of the cycle. This one is not fixed yet. The candidates
 are the timing of the two reference switch paths in int1 and the main OTA's
 one-sided slewing (20 µA sourcing against about 130 µA sinking).
+
+First OTA: CMFB refresh gates at threshold at ss_cold
+-----------------------------------------------------
+
+The 0.5u/1u refresh transmission gates of ota1's CMFB had both devices at or
+below threshold at mid-rail at ss_cold, about 430 kΩ against the refresh
+capacitor. The capacitor ended each p2 half recharged, int1's output common
+mode sat 20 mV high at the phase ends, and the startup row counted the whole
+run. The gates are now 2u/4u, and start-up at ss_cold takes 4 cycles
+(startup bench, schematic).
+
+First OTA: output common mode 50 mV low after a sink resize
+-----------------------------------------------------------
+
+When the output branches went to 40 µA, the fixed folding sinks were first
+widened to 96u to carry the extra current. The CMFB sinks then had to carry
+less than their nominal 40 µA, which they only do with their gates below
+VBC, so the output common mode settled 50 mV low at ss_hot and the AC benches
+refused the operating point. The tail came down to 220 µA instead and the
+fixed sinks stayed at 80u, so the CMFB sinks carry their nominal current at
+VCM again.
+
+First OTA: longer cascodes for gain cost the phase margin
+---------------------------------------------------------
+
+NMOS cascodes at L = 2 µm (48u wide, to keep their density) and a doubled
+PMOS unit raised the gain at ss_hot to 52 dB, but the cascodes' gate
+capacitance on the folding nodes pulled the p2 phase margin at ff_cold down
+to 41° and the 0.6 V step took 13 to 16 ns. The cascodes stayed at L = 1 µm.
+
+Enhancer: idle on the drawn node capacitance
+--------------------------------------------
+
+The first cut's enhancer had a 5 µA tail a half and a threshold at 0.8 of it,
+tuned with 2 to 6 fF on its nodes. The drawn nodes carry about 20 fF each,
+so the boost charge no longer lifted the first mirror above its threshold:
+at ss_cold the sinking half peaked at 5 µA and the 0.6 V step took 11.06 ns
+on the extracted netlist. With the extracted capacitances added to the
+schematic the same run gave 11.5 ns, which let us tune on the schematic. The
+tails are now 10 µA with the threshold at 0.6 of them, and the hold-offs are
+12 µA and 3 µA (8.8 ns at ss_cold, extracted).
+
+Enhancer: late turn-off with a low threshold
+--------------------------------------------
+
+A threshold at 0.6 of the tail with the last hold-off cut to 2 µA kept the
+sinking half on after the output had passed its final value, and at ss_hot
+the 0.6 V step overshot by 116 mV before settling in 9.9 ns. A stronger
+hold-off at the PMOS gates (12 µA) turns the halves off sooner.
+
+ota1 layout: LVS refuses the probe sources
+------------------------------------------
+
+The schematic of ota1 held 0 V sources that the benches read as probes (the
+CMFB loop break and the enhancer output currents) and estimated wire loads.
+LVS accepts no ideal element inside a drawn cell, so the probes moved into
+int1 and ota1 got six more ports (CMC, CMG, SOURCEP, SOURCEN, SINKP, SINKN),
+joined there. The wire loads went away with the extraction.

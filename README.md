@@ -13,7 +13,29 @@ carries mostly quantization noise. The first integrator's OTA is a PMOS-input
 folded cascode with switched-capacitor common-mode feedback, helped by a
 parallel slew-rate enhancer with capacitive boosting. The enhancer drives the
 outputs only while the OTA's input is outside its linear range, so gain,
-noise and offset stay the OTA's own.
+noise and offset stay the OTA's own. The design is explained in
+doc/design.rst, the review findings and their fixes are in
+doc/design_review.rst, and the failures met on the way are in
+doc/failures.rst.
+
+## Quick start
+
+The tests of the measurement code, the ideal loop and the rule script take
+under a minute:
+
+    make check
+
+The whole check that CI runs (tests, ota1's layout and our own rule check on
+it, both sign-offs, and the pending list) is
+
+    make test
+
+and `make help` lists every target. `make sim` simulates the whole modulator
+in transistors at typical in fast mode with a DC input of 0.3 of full scale
+and prints the bitstream mean and the power (a few CPU-minutes, see
+Simulation time below). `make sim CORNER=ss_hot SLOW=1 XIN=-0.5` picks another
+corner, mode or input. The row lines after the `dc` line judge every row at
+these settings, so the slow-mode power row shows as missed in a fast-mode run.
 
 ## Block diagram
 
@@ -27,39 +49,50 @@ noise and offset stay the OTA's own.
  IREF, SLOW --> [ bias ] ---> IB1 (ota1), IBS (enhancer), IB2 (ota2)
 ```
 
+## Pins
+
+| Pin | Direction | Level | Driven by |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | the chip's analog supply |
+| VINP, VINN | input | VCM ± 0.3 V at full scale | the sensor front end, 100 Ω a side in the benches |
+| VREFP, VREFN | input | VCM + 0.3 V, VCM - 0.3 V | a reference buffer, 50 Ω in the benches |
+| VCM | input | VDD/2 | a common-mode buffer, 50 Ω |
+| VCMI | input | VCM - 0.3 V | a common-mode buffer, 50 Ω; the OTAs' input common mode |
+| IREF | input | 10 µA into the pin, both modes | a current reference |
+| CLK | input | 0 to VDD, 50% duty, 40 or 5 MHz; high is p1 | the chip's clock, 100 ps edges through 50 Ω in the benches |
+| SLOW | input | static, high for the slow mode | a control register, through 1 kΩ |
+| SRE_EN | input | static, high enables the enhancer | a control register, through 1 kΩ |
+| RST | input | high for at least 4 cycles before use and after SLOW or SRE_EN change | the readout logic |
+| DOUT, DOUTB | output | 0 to VDD; DOUT is 1 for a positive input | the comparator latch, 5 fF of load in the benches |
+
 ## Blocks
 
 | Cell | File | Contents | Ports |
 |---|---|---|---|
 | bias | cells/bias.sp | self-biased cascode master from IREF, mirror tree, SLOW scales every output to 1/8 at the master | VDD VSS IREF SLOW IB1 IBS IB2 |
-| ota1 | cells/ota1.sp | PMOS-input folded cascode, SC CMFB, slew-rate enhancer with capacitive boosting and enable | VDD VSS INP INN OUTP OUTN VCM IB IBS EN P1 P1B P2 P2B |
+| ota1 | cells/ota1.sp | PMOS-input folded cascode, SC CMFB, slew-rate enhancer with capacitive boosting and enable; drawn in layout/ota1.py | VDD VSS INP INN OUTP OUTN VCM IB IBS EN P1 P1B P2 P2B CMC CMG SOURCEP SOURCEN SINKP SINKN |
 | ota2 | cells/ota2.sp | PMOS-input folded cascode, SC CMFB | VDD VSS INP INN OUTP OUTN VCM IB P1 P1B P2 P2B |
-| comp | cells/comp.sp | StrongARM, buffered SR latch | VDD VSS INP INN CLK Q QB |
+| comp | cells/comp.sp | StrongARM, buffered latch | VDD VSS INP INN CLK Q QB |
 | clkgen | cells/clkgen.sp | non-overlapping phases, delayed bottom-plate phases, DAC select, RST buffer | VDD VSS CLK D RST P1 P1B P1D P1DB P2 P2B P2D P2DB DP DPB DN DNB PC RS RSB |
 | int1 | assembly/int1.sp | ota1 with Cs1 = 0.5 pF and Ci1 = 1.0 pF a side and their switches | VDD VSS VINP VINN VREFP VREFN VCM VCMI IB1 IBS SRE_EN P1 P1B P1D P1DB P2 P2B P2D P2DB DP DPB DN DNB RS RSB O1P O1N |
 | int2 | assembly/int2.sp | ota2 with Cs2 = Cff = 0.125 pF and Ci2 = 0.5 pF a side and their switches | VDD VSS O1P O1N VINP VINN VREFP VREFN VCM VCMI IB2 P1 P1B P1D P1DB P2 P2B P2D P2DB DP DPB DN DNB RS RSB O2P O2N |
 | kemslewmod | assembly/kemslewmod.sp | top level | VDD VSS VINP VINN VREFP VREFN VCM VCMI IREF CLK SLOW SRE_EN RST DOUT DOUTB |
 
-The comparator's latch differs from the first plan, which had a NAND SR latch
-on the StrongARM outputs. That latch loaded the two outputs unequally and gave
-over 1 mV of hysteresis, so two equal inverters now buffer the outputs and
-drive a NOR latch (see doc/failures.rst). The ports are unchanged.
+ota1's last six ports are the CMFB sense node and gates and the outputs of
+the two enhancer halves. int1 joins them through 0 V sources that the benches
+read, because LVS accepts no source inside the drawn cell. All capacitors are
+cap_cmim, built from one 125.7 fF unit. ota1 is simulated from its extracted
+layout; the other cells are schematics with estimated wire loads.
 
-All capacitors are cap_cmim, built from one 125.7 fF unit. The schematics
-carry estimated wire loads, with the capacitors' bottom-plate parasitics.
+## Bench conditions
 
-## Operation
-
-| Signal | Level |
-|---|---|
-| VCM | VDD/2, input, reference and output common mode |
-| VREFP, VREFN | VCM ± 0.3 V |
-| VCMI | VCM - 0.3 V, the OTAs' input common mode |
-| IREF | 10 µA into the pin, both modes |
-| CLK | sample clock, 50% duty, high is p1 |
-| RST | high for at least 4 cycles before use, and after SLOW or SRE_EN change |
-| SRE_EN | high enables the slew-rate enhancer |
-| DOUT | 1 for a positive input; the bitstream mean is the input in full scale |
+| Bench | What it drives | Sources and loads |
+|---|---|---|
+| dc, startup, sine | the whole modulator | references and common modes through 50 Ω, input through 100 Ω a side, CLK with 100 ps edges through 50 Ω, IREF 10 µA with 10 MΩ across, static pins through 1 kΩ, 5 fF on DOUT and DOUTB; every level ramps with the supply |
+| settle | int1 with the clock generator, int2 and the comparator as its load | as dc, with the comparator decision D driven through 1 kΩ in place of the loop |
+| gain, psrr, stab1, enhancer | int1 held in p2 with int2 as its load | the phases through 1 kΩ; the integrating and CMFB capacitors closed at DC through 1 MH inductors with the voltages that a clocked run leaves on them |
+| stab2 | int2 held in p2 | as stab1, with 100 MΩ closures |
+| ota (ota1's own configuration) | ota1 alone on the extracted netlist | the integrating and sampling capacitors of int1 and int2's sampling capacitors as its load |
 
 ## Results
 
@@ -106,69 +139,71 @@ From `signoff run signoff/kemslewmod.toml` on commit cb83b26 (the CI run of a cl
 
 ![int1 step with the enhancer on and off](doc/plots/settle_tt.png)
 
-The plot shows int1's differential output through the stretched integrating
-phase of the settle bench at tt in fast mode, with the enhancer on and off
-(schematic, `make plots` at commit cb83b26, which writes the PNG). The
-enhancer brings the 0.6 V step into the 0.6 mV band in 8.2 ns, against
-21.6 ns without it. The first dip comes from the bottom plates switching
-before the OTA responds, and the overshoot from the enhancer turning off
-late.
+The plot shows int1's differential output through the full-scale step of the
+settle bench at tt in fast mode, with the enhancer on and off, on ota1's
+extracted netlist (`make plots`, which writes the PNG).
 
-## Budgets against the plan
+## Layout of ota1
 
-The first cut spends more current than the plan's budget in both OTAs, which
-the power rows can afford. ota1 draws about 400 µA in fast mode (tail 260 µA,
-output branches 20 µA each, its own bias and the enhancer) against 170 µA,
-because its gain needs the low branch current and its settling needs the
-larger tail. ota2 draws about 156 µA against 60 µA, because with 7.5 µA
-branches it was still slewing at the end of p2. The plan's 56 dB gain target
-is missed (50.4 dB worst in the CI run of cb83b26, above the row's 50 dB),
-and so is its output range target at ss_hot in fast mode. The enhancer's two halves each have a current
-gain of 120 and peak at 250 to 470 µA, short of the plan's 0.5 mA, because a
-higher gain turns off late and overshoots.
+![ota1 layout](doc/plots/ota1_layout.png)
+
+`make layout` draws ota1 from the kit's PCells with `layout/ota1.py` into
+`build/ota1.gds`, which is never committed. `signoff run signoff/ota1.toml`
+checks it with the kit's DRC deck, compares it with `cells/ota1.sp` and
+extracts its capacitance, and judges ota1's own gain row on the extracted
+netlist. `make rules` measures the LU.b latch-up rule and the wide-metal
+spacing rules with our own script, `layout/rules.py`.
 
 ## Simulation time
 
 The whole-modulator dc deck (4.75 reset cycles and 256 measured cycles) takes
-1.22 CPU-s a clock cycle in fast mode and 1.75 CPU-s in slow mode at tt on
-one thread (`make timing` at commit f97d1f9). The plan's target is 1.5 CPU-s.
-Slow mode misses it because its step is held to 1 ns, without which ngspice
-lost convergence at ss_cold (see doc/failures.rst). The whole-modulator
-decks run at a relative tolerance of 1e-3, against the 1e-4 of the block
-benches. On a 35-cycle cut of the fast dc deck at tt that took 0.96 CPU-s a
-cycle instead of 2.4.
+0.77 CPU-s a clock cycle in fast mode and 0.81 CPU-s in slow mode at tt on one
+thread, with ota1 from its extracted layout (`make timing` on the working tree
+that became commit COMMIT_TIMING, on a loaded machine). `make sim` therefore
+takes about 3.5 CPU-minutes in either mode. The transient decks use KLU, a
+truncation-error tolerance of 14 with breakpoints every 0.5 ns through the
+comparator's decision, and a largest step of a fiftieth of the clock period.
+Magic extracts every gate finger as a device of its own, three times as many
+instances as the schematic, so `make layout` also writes that netlist with
+each device's fingers merged (`layout/merge.py`), which the modulator's
+benches simulate. On the fast dc deck at tt the merged netlist took 203 CPU-s
+against 341 CPU-s for Magic's own, with the same mean.
 
-The whole CI run (`.ci/run` on a clean clone of commit cb83b26, with 8 cores)
-took 24 min 20 s of wall time and 174 CPU-min, nearly all of it in
-`signoff run`.
+CI_TIME
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3
-with numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command
-that judges the benches against the specification's limits. The last line of
-a `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in `signoff/pending`, with its
-reason.
+The project needs ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, KLayout
+with its Python module, Magic and Netgen (which signoff runs for LVS and
+extraction), Python 3.11 with numpy 2, scipy, pytest and matplotlib, and
+`signoff`, the sign-off command that judges the benches against the
+specification's limits. `.ci/run` installs the Python packages. The last line
+of a `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is listed in `signoff/pending`, with
+its reason.
 
-## Commands
-
-Simulate the whole modulator at typical in fast mode with a DC input of 0.3 of
-full scale, and print the bitstream mean and the power:
-
-    make sim
-
-The line that starts with `dc tt` carries the mean and `power_mw` (0.29688
-and 0.7415 mW at commit cb83b26). The row lines after it judge every row at
-these settings, so the slow-mode power row shows as missed in a fast-mode run.
-`make sim CORNER=ss_hot SLOW=1 XIN=-0.5` picks another corner, mode or input.
-Run the tests and the whole sign-off, as CI does:
-
-    make test
+## Other commands
 
 `make timing` measures the CPU time a clock cycle of the dc deck in both modes,
-`make plots` redraws the settling plot and `make results` copies the table of
-the last `signoff run` into this README. `benches/clk.sp` is the clock
+`make plots` redraws the settling plot, `make layout_plot` the layout picture,
+and `make results` copies the table of the last `make signoff` into this
+README, with the commit that the run recorded. `benches/clk.sp` is the clock
 generator's own testbench, outside signoff. It names no models, so a corner
 library of the kit must be added to run it in plain ngspice, and it prints the
-non-overlap, delays, phase widths, edges and supply current.
+non-overlap, delays, phase widths, edges and supply current with 150 fF lines.
+The settle bench measures the same phases with the integrators as their load.
+
+`make sine CORNER=tt` runs the whole modulator in transistors with a -6 dBFS
+differential sine (0.15 V a side at 48.8 kHz, bin 5 of 4096 at 40 MS/s) in
+fast mode. After RST release it lets 64 cycles pass, takes the next 4096
+decisions and prints the SNDR in the 156 kHz band, the signal level and the
+largest in-band harmonic (`kemslewmod/spectrum.py`, Hann window). No row uses
+the sine bench, so `signoff run` and CI leave it out. A run takes over an
+hour. The results at tt, ss_hot and ss_cold are in doc/crossings.rst.
+
+`make crossings` runs the shortest bench of ota1 (gain), of ota2 (stab2) and
+of the whole modulator (startup) in fast mode at ss_cold and at the crossings
+of the ranges that the locked corners leave out, defined in
+`signoff/crossings/kemslewmod.toml`. That file lies below `signoff/`, outside
+the Makefile's CONFIGS, so CI never runs it. `JOBS=4` runs the corners of a
+bench side by side. The results are in doc/crossings.rst.
