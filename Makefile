@@ -55,12 +55,7 @@ pending:
 # ota1 layout from its schematic's sizes, our own rule check on it, and its picture
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-layout: build/ota1.gds build/ota1.merged.spice
-
-# the extracted netlist that the modulator's benches simulate, with each device's fingers merged
-build/ota1.merged.spice: build/ota1.gds layout/merge.py
-	signoff extract signoff/ota1.toml ota1
-	$(PYTHON) layout/merge.py build/extracted/ota1.spice $@
+layout: build/ota1.gds
 
 build/ota1.gds: layout/ota1.py cells/ota1.sp
 	@mkdir -p build

@@ -19,7 +19,7 @@ XNBR NR VBC VSS VSS sg13_lv_nmos w=8u l=1u ng=4          ; CMFB unit is 4u/1u at
 * 0.2 V up, which leaves the sinks saturated at every corner.
 XPN VCN IB VDD VDD sg13_lv_pmos w=10u l=1u ng=2          ; half unit, 10 uA
 XNCD VCN VCN NX VSS sg13_lv_nmos w=8u l=1u ng=2          ; cascode density at 10 uA
-XNCX NX VCN VSS VSS sg13_lv_nmos w=0.8u l=1u             ; sets the folding-node level
+XNCX NX VCN VSS VSS sg13_lv_nmos w=0.9u l=1u             ; sets the folding-node level
 
 * PMOS cascode gate
 XNP VCP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=2          ; one NMOS unit, 10 uA

@@ -323,3 +323,26 @@ CMFB loop break and the enhancer output currents) and estimated wire loads.
 LVS accepts no ideal element inside a drawn cell, so the probes moved into
 int1 and ota1 got six more ports (CMC, CMG, SOURCEP, SOURCEN, SINKP, SINKN),
 joined there. The wire loads went away with the extraction.
+
+ota1 layout: merged fingers changed the settling
+------------------------------------------------
+
+Magic extracts each gate finger of ota1 as a device of its own (305 against
+the schematic's 101), and the whole-modulator decks run about 40% slower on
+that netlist. Merging the fingers of each device into one multi-finger
+device, with the summed widths and junctions, gave the same dc mean at tt and
+ran the fast dc deck in 203 CPU-s against 341 CPU-s, but the settle bench's
+0.6 V step at ss_cold took 9.28 ns against 7.23 ns on Magic's own netlist, and
+the enhancer's peaks rose by a third to a half. The two netlists are not equivalent in
+a fast transient, so the benches simulate Magic's netlist, and the CPU-time
+target of the dc deck is missed with the drawn ota1.
+
+First OTA: a PSRR outlier in the slow mode
+------------------------------------------
+
+After the output branches went to 40 µA, one of the 20 mismatch samples at tt
+gave 44.4 dB of PSRR in the slow mode (sample 12, against 55 dB or more for
+the others). A wider level device (XNCX from 0.8u to 0.9u), which sets the
+folding nodes a little lower, brought that sample to the others' level
+(55.3 dB worst of 20) and kept the gain at 50.19 dB at ss_hot in the slow mode. A
+higher level (0.7u) made it worse (41.1 dB).

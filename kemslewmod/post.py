@@ -15,6 +15,7 @@ from .waveform import MeasurementError, column, crossings, read_row, read_table,
 
 WINDOW_CYCLES = 256
 STARTUP_BAND = 0.03
+STEADY_CYCLES = 32
 SETTLE_BAND = 0.6e-3
 SETTLE_STEP_UNIT = 0.2
 SETTLE_STEP_TOLERANCE = 0.03
@@ -79,7 +80,13 @@ def startup(directory):
     deviations = [value_at(t, column(table, name), samples) - vcm for name in ("cm1", "cm2")]
     run_cycles = int(round((t[-1] - ramp_end) / period))
     cycles = measure.startup_cycles(samples, deviations, ramp_end, period, run_cycles, STARTUP_BAND)
-    return {"cycles": cycles, "run_cycles": run_cycles}
+
+    # int1's output common mode at the phase ends once the loop has run for a while
+    steady = samples > samples[-1] - STEADY_CYCLES * period
+    if np.count_nonzero(steady) < 2 * STEADY_CYCLES - 1:
+        raise MeasurementError(f"the record holds fewer than {STEADY_CYCLES} cycles after the ramp")
+    return {"cycles": cycles, "run_cycles": run_cycles,
+            "int1_ocm_err_mv": float(np.max(np.abs(deviations[0][steady]))) * 1e3}
 
 
 def sine(directory):

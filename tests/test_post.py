@@ -5,18 +5,12 @@ import pytest
 
 from kemslewmod import post
 from kemslewmod.waveform import MeasurementError
+from conftest import write_table
 from test_settle import DELAYS, phase_lines
 
 
-def write_table(path, names, columns):
-    lines = [" ".join(names)]
-    lines += [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns)]
-    path.write_text("\n".join(lines) + "\n")
 
 
-@pytest.fixture
-def corner(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
 
 
 # settle

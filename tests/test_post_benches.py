@@ -6,6 +6,7 @@ import pytest
 
 from kemslewmod import loop, post, spectrum
 from kemslewmod.waveform import MeasurementError
+from conftest import write_table
 
 VDD = 1.2
 
@@ -13,10 +14,6 @@ VDD = 1.2
 MODES = {"fast": (25e-9, 0.5e-9), "slow": (200e-9, 1e-9)}
 
 
-def write_table(path, names, columns):
-    lines = [" ".join(names)]
-    lines += [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns)]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def time_grid(period, step, stop, breakpoints=()):
@@ -36,9 +33,6 @@ def clock_wave(t, period, amplitude=VDD):
     return amplitude * np.where(t < period / 2, 0.0, wave)
 
 
-@pytest.fixture
-def corner(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
 
 
 # start-up
@@ -72,7 +66,17 @@ def startup_record(mode="fast", out=(19.3, 29.3), level=0.1, inside=0.01, vcm=0.
 def test_startup_counts_the_later_block(tmp_path, corner, mode):
     write_table(tmp_path / "startup.dat", *startup_record(mode))
     figures = post.startup(tmp_path)
-    assert figures == {"cycles": 30, "run_cycles": 128}
+    assert figures["cycles"] == 30
+    assert figures["run_cycles"] == 128
+
+
+def test_startup_int1_common_mode_in_the_last_cycles(tmp_path, corner):
+    # cm1 sits 100 mV off for its first 19 cycles and 10 mV off after, with a 100 mV dip in
+    # every p2 between the phase ends; only the last 32 cycles' phase ends count
+    write_table(tmp_path / "startup.dat", *startup_record(inside=0.01))
+    assert post.startup(tmp_path)["int1_ocm_err_mv"] == pytest.approx(10, abs=1e-3)
+    write_table(tmp_path / "startup.dat", *startup_record(inside=-0.015))
+    assert post.startup(tmp_path)["int1_ocm_err_mv"] == pytest.approx(15, abs=1e-3)
 
 
 def test_startup_ends_at_the_first_sample_back_in_the_band(tmp_path, corner):

@@ -5,6 +5,7 @@ import pytest
 
 from kemslewmod import post
 from kemslewmod.waveform import MeasurementError
+from conftest import write_table
 
 VDD = 1.2
 PERIOD = 25e-9
@@ -14,15 +15,8 @@ STEP_TIME = 0.25e-9  # the deck's largest step, period / 100
 BAND = post.SETTLE_BAND
 
 
-def write_table(path, names, columns):
-    lines = [" ".join(names)]
-    lines += [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns)]
-    path.write_text("\n".join(lines) + "\n")
 
 
-@pytest.fixture
-def corner(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
 
 
 def record(steps, cycles=9, recovery_kick=5e-3, delays=None):

@@ -157,17 +157,20 @@ spacing rules with our own script, `layout/rules.py`.
 ## Simulation time
 
 The whole-modulator dc deck (4.75 reset cycles and 256 measured cycles) takes
-0.77 CPU-s a clock cycle in fast mode and 0.81 CPU-s in slow mode at tt on one
-thread, with ota1 from its extracted layout (`make timing` on the working tree
-that became commit COMMIT_TIMING, on a loaded machine). `make sim` therefore
-takes about 3.5 CPU-minutes in either mode. The transient decks use KLU, a
+1.30 CPU-s a clock cycle in fast mode and 1.59 CPU-s in slow mode at tt on one
+thread with ota1 from its extracted layout (`make timing` on the working tree
+of 2026-12-25 before commit a860e4c, with the layout drawn before the CMFB
+sense node got its own tracks). With ota1 as a schematic the same deck took
+0.89 and 0.98 CPU-s a cycle, so the 1.0 CPU-s target is missed with the drawn
+ota1 (listed in `signoff/pending`). `make sim` takes about 6 CPU-minutes in
+the fast mode and 7 in the slow mode. The transient decks use KLU, a
 truncation-error tolerance of 14 with breakpoints every 0.5 ns through the
 comparator's decision, and a largest step of a fiftieth of the clock period.
 Magic extracts every gate finger as a device of its own, three times as many
-instances as the schematic, so `make layout` also writes that netlist with
-each device's fingers merged (`layout/merge.py`), which the modulator's
-benches simulate. On the fast dc deck at tt the merged netlist took 203 CPU-s
-against 341 CPU-s for Magic's own, with the same mean.
+instances as the schematic, which is where the time goes. A netlist with each
+device's fingers merged ran the fast deck in 203 CPU-s against 341 CPU-s, but
+its 0.6 V step at ss_cold settled in 9.28 ns against 7.23 ns for Magic's own,
+so it is not used (doc/failures.rst).
 
 CI_TIME
 
