@@ -267,15 +267,16 @@ figures are in the README.
        show there (the gain bench read 3.3 mV of common-mode error where the
        clocked circuit sat 22 mV high).
      - moderate
-     - The gain bench first clocks int1 for 24 cycles with ideal phases and
-       a D pattern of 1, 0, 0, 1, takes the sense-capacitor and Ci voltages
-       at the p2 ends of the last pattern and closes its loops with those.
-       It prints int1's output common mode at the phase ends against VCM.
-       The same pre-run in psrr and stab1 stopped ngspice with a time step
-       too small in the slow mode at ss_cold and ss_hot, so those two still
-       use the ideal voltages (listed).
-     - our own row int1_output_cm (goal: at most 10 mV) from the gain
-       bench, both modes, every corner.
+     - Not met in the AC benches. A pre-run that clocks int1 for 24 cycles
+       with ideal phases and takes the sense-capacitor and Ci voltages from
+       it worked at most corners, but stopped ngspice with a time step too
+       small in the slow mode at ss_cold and ss_hot, and the gain bench's
+       pre-run stopped at tt in the CI run, so the three decks still use the
+       ideal voltages (listed). The refresh is judged in clocked runs
+       instead: the start-up run prints int1's output common mode at the
+       phase ends over its last 32 cycles.
+     - our own row int1_output_cm (goal: at most 10 mV) from the startup
+       bench, both modes, every corner; startup row.
    * - V8
      - The settle bench's operating point converged only through ngspice's
        transient fallback in the CI run.

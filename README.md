@@ -90,7 +90,7 @@ layout; the other cells are schematics with estimated wire loads.
 |---|---|---|
 | dc, startup, sine | the whole modulator | references and common modes through 50 Ω, input through 100 Ω a side, CLK with 100 ps edges through 50 Ω, IREF 10 µA with 10 MΩ across, static pins through 1 kΩ, 5 fF on DOUT and DOUTB; every level ramps with the supply |
 | settle | int1 with the clock generator, int2 and the comparator as its load | as dc, with the comparator decision D driven through 1 kΩ in place of the loop |
-| gain, psrr, stab1, enhancer | int1 held in p2 with int2 as its load | the phases through 1 kΩ; the integrating and CMFB capacitors closed at DC through 1 MH inductors with the voltages that a clocked run leaves on them |
+| gain, psrr, stab1, enhancer | int1 held in p2 with int2 as its load | the phases through 1 kΩ; each Ci closed at DC through a 1 MH inductor in series with VCM - VCMI, the CMFB sense node through 10 or 100 MΩ to VCM - VBC |
 | stab2 | int2 held in p2 | as stab1, with 100 MΩ closures |
 | ota (ota1's own configuration) | ota1 alone on the extracted netlist | the integrating and sampling capacitors of int1 and int2's sampling capacitors as its load |
 
