@@ -118,3 +118,25 @@ SNDR in the band and the largest in-band harmonic. The transient has no
 device noise, so these are noise-free figures, and the band holds only 16
 bins, so a figure moves by a few dB with the sine's phase (the ideal loop
 through the same post reads 80.2 to 85.2 dB over eight phases).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR (dB)
+     - Signal (dBFS)
+     - Largest in-band harmonic
+     - Circuit and run
+   * - tt
+     - 83.0
+     - -6.02
+     - third, -87.7 dBc
+     - ``make sine CORNER=tt`` on the working tree of commit 7ad68ba with
+       ota1's CMFB refresh gates at 2u/4u, ota1 as a schematic
+
+The runs at tt, ss_hot and ss_cold on the circuit of commit ad28156, with ota1
+from its extracted layout, were started on 2026-12-25 at 10:14 and had not
+finished when this file was written, on a machine shared with the CI run.
+The single-block runs that would locate the ss_hot harmonic of the first cut
+(which integrator, which phase) were not made. Both are listed in
+``signoff/pending``.

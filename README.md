@@ -141,7 +141,11 @@ From `signoff run signoff/kemslewmod.toml` on commit cb83b26 (the CI run of a cl
 
 The plot shows int1's differential output through the full-scale step of the
 settle bench at tt in fast mode, with the enhancer on and off, on ota1's
-extracted netlist (`make plots`, which writes the PNG).
+extracted netlist (`make plots` on the circuit of commit e8b47f4, which writes
+the PNG). With the enhancer the step is in the 0.6 mV band after 7.0 ns,
+against 12.4 ns without it. It overshoots by about 90 mV first, because the
+halves turn off late, and the first dip comes from the bottom plates switching
+before the OTA responds.
 
 ## Layout of ota1
 
@@ -172,7 +176,13 @@ device's fingers merged ran the fast deck in 203 CPU-s against 341 CPU-s, but
 its 0.6 V step at ss_cold settled in 9.28 ns against 7.23 ns for Magic's own,
 so it is not used (doc/failures.rst).
 
-CI_TIME
+The CI run of commit e8b47f4 (`.ci/run` on a clean clone with an empty HOME,
+8 cores, on a machine that also ran three `make sine` runs) took 36 min 55 s of
+wall time and 202 CPU-min (12,082 s user, 48 s system), over the budget of
+200 CPU-min, and ended SIGNOFF FAIL on two binding rows that are now listed in
+`signoff/pending` (dc_accuracy at ss_cold in slow mode, where ngspice stopped,
+and ota1_psrr on one mismatch sample). Nearly all of the time is in the 22 dc
+runs of 256 cycles on ota1's extracted netlist.
 
 ## Tools
 
