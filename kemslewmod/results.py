@@ -32,6 +32,21 @@ def rows_of(config):
     return rows + data.get("spec", [])
 
 
+def netlists(config):
+    """For each bench, what it simulates: the drawn cells' extractions where its deck holds them."""
+    data = tomllib.loads(config.read_text())
+    drawn = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    found = {}
+    for bench in data.get("bench", []):
+        if "deck" not in bench:
+            continue
+        text = Path(bench["deck"]).read_text()
+        # the first integrator's assembly holds ota1
+        holds = [cell for cell in drawn if cell in text or (cell == "ota1" and "int1.sp" in text)]
+        found[bench["name"]] = ("extracted " + ", ".join(holds) + ", the rest schematic") if holds else "schematic"
+    return found
+
+
 def table_rows(path):
     """The rows of signoff's table.md, keyed by their about text."""
     lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
@@ -66,6 +81,7 @@ def typical(values, name, spec):
 
 def build(config, run, commit):
     specs = rows_of(config)
+    simulated = netlists(config)
     table = table_rows(run / "table.md")
     with open(run / "values.csv", newline="") as file:
         values = list(csv.DictReader(file))
@@ -76,17 +92,17 @@ def build(config, run, commit):
         if about not in table:
             raise ResultsError(f"row {spec['name']}: not in {run / 'table.md'}")
         row = table[about]
-        value, netlist = typical(values, spec["name"], spec)
-        worst_netlist = next((item["netlist"] for item in values if item["row"] == spec["name"]
-                              and item["where"] == row["Where"]), netlist)
+        value, _ = typical(values, spec["name"], spec)
+        netlist = simulated.get(spec["figure"].split(".")[0], "") if row["Worst"] else ""
         lines.append(f"| {spec['name']} | {row['Limit']} | {value} | {row['Worst']} | {row['Unit']} "
-                     f"| {row['Where']} | {worst_netlist} | {row['Status']} |")
+                     f"| {row['Where']} | {netlist} | {row['Status']} |")
     return "\n".join([BEGIN, "",
                       f"From `signoff run {config}` on commit {commit}, the CI run of a clean clone. "
                       "Typical is the value at tt without mismatch nearest the limit, Worst the value "
                       "nearest the limit over every corner, mode and sample, and Where names the run "
-                      "that gave it. Netlist says whether that figure came from the schematic or from "
-                      "the extracted layout of ota1. Each row's text is in the configuration.",
+                      "that gave it. Netlist says what the row's bench simulates: ota1 from its extracted "
+                      "layout wherever the bench holds it, every other cell from its schematic. The "
+                      "Status column is signoff's own wording. Each row's text is in the configuration.",
                       ""] + lines + ["", END])
 
 

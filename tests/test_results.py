@@ -4,6 +4,18 @@ from kemslewmod import results
 
 CONFIG = '''include = "{limits}"
 
+[[cell]]
+name = "ota1"
+layout = "build/ota1.gds"
+
+[[bench]]
+name = "gain"
+deck = "{gain}"
+
+[[bench]]
+name = "bench"
+deck = "{other}"
+
 [[spec]]
 name = "own_row"
 figure = "bench.figure_mv"
@@ -44,7 +56,11 @@ def write_run(tmp_path, table=TABLE):
     limits = tmp_path / "limits.toml"
     limits.write_text(LIMITS)
     config = tmp_path / "config.toml"
-    config.write_text(CONFIG.format(limits=limits))
+    gain = tmp_path / "gain.sp"
+    gain.write_text(".include $ROOT/assembly/int1.sp\n")
+    other = tmp_path / "other.sp"
+    other.write_text(".include $ROOT/assembly/int2.sp\n")
+    config.write_text(CONFIG.format(limits=limits, gain=gain, other=other))
     run = tmp_path / "spec"
     run.mkdir()
     (run / "table.md").write_text(table)
@@ -56,7 +72,8 @@ def test_rows_in_order_with_typical_and_netlist(tmp_path):
     config, run = write_run(tmp_path)
     block = results.build(config, run, "abc1234")
     lines = [line for line in block.splitlines() if line.startswith("| ") and not line.startswith("| Row")]
-    assert lines[0].startswith("| gain | at least 50 | 53.2 (slow=0) | 50.2 | dB | ss_hot slow=0 | layout |")
+    assert lines[0].startswith("| gain | at least 50 | 53.2 (slow=0) | 50.2 | dB | ss_hot slow=0 "
+                               "| extracted ota1, the rest schematic |")
     # a lone max takes the largest typical value, and a mismatch sample never counts
     assert lines[1].startswith("| own_row | at most 50 | 30 (slow=1) | 61 | mV | ff_cold slow=0 | schematic |")
     assert "commit abc1234" in block
