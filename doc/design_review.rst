@@ -244,8 +244,8 @@ figures are in the README.
        switches' channel charge (50 to 27 mV at ss_cold). The one-sided
        slewing was cut by the 220 µA tail against 40 µA output branches.
        With the estimated wire loads the 0.6 V step's excursion was 25 to
-       48 mV on the schematic. On the extracted netlist it is 58 to 70 mV,
-       so the 50 mV goal is missed (listed).
+       48 mV on the schematic. On the extracted netlist it is 53 to 69 mV
+       (CI run of e8b47f4), so the 50 mV goal is missed (listed).
      - our own row cm_excursion at every corner.
    * - V6
      - In the running modulator int1's steps are 0.21 to 0.39 V, where the
@@ -257,8 +257,9 @@ figures are in the README.
        has an even number of mirrors and a sinking path an odd one, so the
        halves cannot share one structure. Retuning the threshold and the
        hold-offs (five variants, and a sinking output of 1:5) brought the
-       0.4 V step from 9.94 to 9.14 ns at ss_cold, but the halves still
-       differ by up to 92% and the 0.4 V step misses 8.5 ns at ss_hot
+       0.4 V step from 9.94 to 9.14 ns at ss_cold on the schematic. On the
+       extracted netlist the halves still differ by 77 to 89% and the slowest
+       step takes 10.3 ns at ss_hot (CI run of e8b47f4), so both goals miss
        (listed).
      - our own rows settle_steps and enhancer_balance at every corner.
    * - V7

@@ -305,7 +305,8 @@ at ss_cold the sinking half peaked at 5 µA and the 0.6 V step took 11.06 ns
 on the extracted netlist. With the extracted capacitances added to the
 schematic the same run gave 11.5 ns, which let us tune on the schematic. The
 tails are now 10 µA with the threshold at 0.6 of them, and the hold-offs are
-12 µA and 3 µA (8.8 ns at ss_cold, extracted).
+12 µA and 3 µA (7.2 ns at ss_cold and 9.7 ns at ss_hot, extracted, in the CI
+run of e8b47f4).
 
 Enhancer: late turn-off with a low threshold
 --------------------------------------------
