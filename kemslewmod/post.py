@@ -139,10 +139,12 @@ def settle(directory):
         raise MeasurementError("the record stops before the recovery phase ends")
 
     figures = {}
+    order = []
     for start, end in steps:
         window = (t >= start) & (t <= end)
         step_v = float(value_at(t, od, end) - value_at(t, od, start))
         name = step_name(step_v)
+        order.append((name, step_v))
         if f"t_settle_{name}_ns" in figures:
             raise MeasurementError(f"two steps of {name} V in the record")
         source = float(np.max(isrc[window])) * 1e6
@@ -155,15 +157,11 @@ def settle(directory):
         rest = (t >= end - REST_WINDOW) & (t <= end)
         figures[f"enhancer_rest_{name}_na"] = float(max(np.max(np.abs(isrc[rest])),
                                                         np.max(np.abs(isnk[rest])))) * 1e9
-    if f"t_settle_{MAIN_STEP}_ns" not in figures:
-        raise MeasurementError(f"the record has no {MAIN_STEP} V step")
-
-    figures.update(phase_timing(t, table, vdd, steps))
-
     # The last step is the full-scale one that the binding row judges.
-    start, end = steps[-1]
-    if step_name(float(value_at(t, od, end) - value_at(t, od, start))) != MAIN_STEP:
+    if order[-1][0] != MAIN_STEP:
         raise MeasurementError(f"the last step is not the {MAIN_STEP} V one")
+    figures.update(phase_timing(t, table, vdd, steps))
+    start, end = steps[-1]
     names = [name for name in figures if name.startswith("t_settle_")]
     mismatches = [figures[name] for name in figures if name.startswith("enhancer_mismatch_")]
 
@@ -176,7 +174,7 @@ def settle(directory):
     figures.update({
         "t_settle_ns": figures[f"t_settle_{MAIN_STEP}_ns"],
         "t_settle_steps_ns": max(figures[name] for name in names),
-        "step_v": float(value_at(t, od, end) - value_at(t, od, start)),
+        "step_v": order[-1][1],
         "cm_excursion_mv": figures[f"cm_excursion_{MAIN_STEP}_mv"],
         "isrc_peak_ua": figures[f"isrc_peak_{MAIN_STEP}_ua"],
         "isnk_peak_ua": figures[f"isnk_peak_{MAIN_STEP}_ua"],
@@ -206,19 +204,20 @@ def phase_timing(t, table, vdd, steps):
         p1_off = edge("v(p1)", -1, start - PHASE_SEARCH, limit)
         p1d_off = edge("v(p1d)", -1, start - PHASE_SEARCH, limit)
         p2_on = edge("v(p2)", 1, start, limit)
-        references = [time for time in (edge("v(dp)", 1, start, limit), edge("v(dn)", 1, start, limit))
-                      if time is not None]
-        if None in (p1_off, p1d_off, p2_on) or len(references) != 1:
-            raise MeasurementError(f"the phases at the step from {start * 1e9:.1f} ns are not one each")
-        reference_on = references[0]
-        active = "v(dp)" if edge("v(dp)", 1, start, limit) is not None else "v(dn)"
+        rising = {line: edge(line, 1, start, limit) for line in ("v(dp)", "v(dn)")}
+        active = [line for line, time in rising.items() if time is not None]
+        if None in (p1_off, p1d_off, p2_on) or len(active) != 1:
+            raise MeasurementError(f"at the step from {start * 1e9:.1f} ns a phase edge is missing, "
+                                   "or both reference lines rise")
+        active = active[0]
+        reference_on = rising[active]
         limit = end + PHASE_SEARCH
         p2_off = edge("v(p2)", -1, end - PHASE_SEARCH, limit)
         reference_off = edge(active, -1, end - PHASE_SEARCH, limit)
         p1_on = edge("v(p1)", 1, end, limit)
         p1d_on = edge("v(p1d)", 1, end, limit)
         if None in (p2_off, reference_off, p1_on, p1d_on):
-            raise MeasurementError(f"the phases at the end of the step at {end * 1e9:.1f} ns are not one each")
+            raise MeasurementError(f"a phase edge at the end of the step at {end * 1e9:.1f} ns is missing")
         delays.append(reference_on - start)
         top += [p2_on - p1_off, p1_on - p2_off]
         bottom += [reference_on - p1d_off, p1d_on - reference_off]
