@@ -49,9 +49,13 @@ Results
 From ``signoff sim signoff/crossings/kemslewmod.toml BENCH --samples 0
 --at slow=0`` at the five corners, the commands that ``make crossings``
 runs, on the working tree of 2026-12-25 that became the commit which added
-this file. The gain run at ss_cold_high was repeated once with the gain
-bench's final solver settings, after its first run stopped with a time step
-too small in the clocked run before the AC work.
+this file, with ota1's folding-node level device at 0.8u (0.9u since). The
+gain bench of those runs first clocked int1 with ideal phases and closed its
+loops with the voltages that run left, and the int1 output CM column comes
+from that clocked run. The gain bench has since gone back to its DC closure
+(design review V7), so these gain figures are not from the present deck. The
+gain run at ss_cold_high was repeated once with a shorter step in that clocked
+run, after its first run stopped with a time step too small.
 
 .. list-table::
    :header-rows: 1
