@@ -196,6 +196,9 @@ def phase_timing(t, table, vdd, steps):
     def edge(name, direction, after, before):
         found = crossings(t, column(table, name), level, direction)
         found = found[(found > after) & (found < before)]
+        if found.size > 1:
+            raise MeasurementError(f"{name} crosses mid-supply {found.size} times between "
+                                   f"{after * 1e9:.1f} and {before * 1e9:.1f} ns, once expected")
         return float(found[0]) if found.size else None
 
     delays, top, bottom, late = [], [], [], []

@@ -206,6 +206,17 @@ def test_overlap_is_printed_negative(tmp_path, corner):
     assert figures["bottom_nonoverlap_ns"] < 0
 
 
+def test_glitch_on_a_phase_line_fails(tmp_path, corner):
+    names, columns = record(STEPS)
+    t = columns[0]
+    start = 9 * PERIOD
+    p2 = columns[names.index("v(p2)")]
+    p2[(t >= start + 2e-9) & (t < start + 2.5e-9)] = 0.0
+    write_table(tmp_path / "settle.dat", names, columns)
+    with pytest.raises(MeasurementError, match="once expected"):
+        post.settle(tmp_path)
+
+
 def test_missing_reference_edge_fails(tmp_path, corner):
     names, columns = record(STEPS)
     columns[names.index("v(dn)")][:] = 0.0
