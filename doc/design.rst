@@ -78,22 +78,27 @@ and a delayed copy of each by ``cells/clkgen.sp``. CLK high is p1.
    P1D   ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________________
    P2    ‾‾\_________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
    P2D   ‾‾‾‾\_________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___
-   DP/DN ‾‾‾‾\_________________________/‾‾‾‾ (the one D selects)
+   DP/DN ‾‾‾‾\_______________________/‾‾‾‾‾‾ (the one D selects)
 
 In p1 the top plates of Cs1 and Cs2 go to VCMI and their bottom plates to
 the input (int1) or to int1's output (int2). In p2 the top plates go to the
 OTA inputs and the bottom plates to the reference that D selects. The top
-plate always opens before its bottom plate (P1 before P1D, P2 before P2D),
-so the charge that is kept does not depend on the bottom-plate switches.
+plate always opens before its bottom plate (P1 before P1D, and P2 before
+P2D and the reference lines), so the charge that is kept does not depend on
+the bottom-plate switches.
 
-Each phase waits only for the other's early line. P2 may therefore close
-while P1D still holds the bottom plates on the input. This moves no charge,
-because the top plate then sits at VCMI, and the references connect on P2D,
-after P1D has opened. Waiting for P1D instead cost 0.6 ns of the settling
-window at ss_cold. The settle bench prints the delay from the CLK fall to
-the reference switch closing and the shortest of the four gaps that must not
-overlap (top plates p1 to p2 and back, bottom plates p1d to the references
-and back).
+The transfer starts when both P2 and the selected reference line have
+closed, so those two start together. Each phase gate takes CLK straight
+from the pin: P1 is a NAND of CLK and P2B and ends two gates after the CLK
+fall, and P2 is a NOR of CLK and P1 whose long series PMOS set the gap
+before it. The reference lines are complex gates that start from P2's
+pre-driver and end from P2D's, so they close with P2 and open with P2D. The
+one ordering left to the gap is that P1D must have opened before P2 and the
+references close, and the gap covers it by 0.11 ns at ff_cold. The settle
+bench prints the delay from the CLK fall to the start of the transfer, the
+shortest of the four gaps that must not overlap (top plates p1 to p2 and
+back, bottom plates p1d to the references and back) and the shortest delay
+of a bottom plate behind its top plate.
 
 The comparator is strobed at the p1 rise and its latch holds D for the
 next p2. RST connects each OTA input to VCMI and shorts the outputs, so the

@@ -295,12 +295,24 @@ figures are in the README.
        int1's input moved about 1.9 ns after the CLK fall at ss_hot.
      - moderate
      - The settle bench now measures the phases inside the running first
-       integrator: the CLK fall to the reference switch closing, both
+       integrator: the CLK fall to the start of the transfer, both
        non-overlaps and the bottom-plate delays. The top-plate non-overlap
        is held to the plan's 0.3 ns and the bottom-plate delay to 0.2 ns at
-       ff_cold. The delay of about 1.6 ns at the slow corners misses the
-       budget's 1 ns (listed), because the non-overlap at ff_cold would go
-       with it.
+       ff_cold. The delay was 1.59 ns at ss_hot (CI run of e8b47f4). Three
+       attempts, each a settle run at ss_hot and ff_cold with ota1
+       extracted: (1) reference lines from complex gates that start with P2
+       instead of three gates behind it, 1.37 ns; (2) both phase gates as
+       NANDs straight from CLK, 0.85 ns with 1u/0.13u series NMOS but a gap
+       of only 0.18 ns at ff_cold, and 1.37 ns again at 0.5u/0.3u, sized
+       for 0.32 ns, because long NMOS spread 2.7 times from ff_cold to
+       ss_hot against 2.3 for long PMOS; (3) a NAND for p1 and the
+       long-PMOS NOR for p2, both from CLK, with (1): 1.15 ns with 1u/0.35u
+       PMOS and 1.10 ns with 1u/0.3u, where settle_fast at ss_hot went from
+       9.73 to 9.27 ns. The last is the design. The 1 ns budget stays
+       missed (listed): P1 ends 0.33 ns after the CLK fall at ss_hot, and a
+       gap of 0.3 ns at ff_cold is at least 0.69 ns at ss_hot when its delay
+       follows the devices, so about 1.02 ns is the floor of this kind of
+       generator.
      - our own rows clock_nonoverlap, bottom_plate_delay and phase_delay
        at every corner.
    * - V10

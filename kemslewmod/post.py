@@ -188,9 +188,10 @@ def settle(directory):
 
 
 def phase_timing(t, table, vdd, steps):
-    """Delay from the CLK fall to the reference switches closing, the shortest gaps between
-    the top-plate phases and between the bottom-plate ones, and the shortest delay of a
-    bottom-plate switch opening behind its top plate, over every step."""
+    """Delay from the CLK fall to the start of the transfer (the later of P2 and the reference
+    switch closing), the shortest gaps between the top-plate phases and between the
+    bottom-plate ones, and the shortest delay of a bottom-plate switch opening behind its top
+    plate, over every step."""
     level = vdd / 2
 
     def edge(name, direction, after, before):
@@ -221,7 +222,7 @@ def phase_timing(t, table, vdd, steps):
         p1d_on = edge("v(p1d)", 1, end, limit)
         if None in (p2_off, reference_off, p1_on, p1d_on):
             raise MeasurementError(f"a phase edge at the end of the step at {end * 1e9:.1f} ns is missing")
-        delays.append(reference_on - start)
+        delays.append(max(reference_on, p2_on) - start)
         top += [p2_on - p1_off, p1_on - p2_off]
         bottom += [reference_on - p1d_off, p1d_on - reference_off]
         late += [p1d_off - p1_off, reference_off - p2_off]

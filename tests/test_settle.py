@@ -197,6 +197,14 @@ def test_phase_delay_and_gaps(tmp_path, corner):
     assert figures["bottom_delay_ns"] == pytest.approx(0.5)
 
 
+def test_phase_delay_waits_for_the_later_switch(tmp_path, corner):
+    # the references close before the top plates, so the transfer starts at P2
+    delays = dict(DELAYS, p2_on=1.5e-9)
+    write_table(tmp_path / "settle.dat", *record(STEPS, delays=delays))
+    figures = post.settle(tmp_path)
+    assert figures["phase_delay_ns"] == pytest.approx(1.5)
+
+
 def test_overlap_is_printed_negative(tmp_path, corner):
     delays = dict(DELAYS, p2_on=0.25e-9, p2d_on=0.75e-9)
     write_table(tmp_path / "settle.dat", *record(STEPS, delays=delays))
