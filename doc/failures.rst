@@ -43,6 +43,27 @@ DP and DN were built two gates behind P2D and were still on 0.098 ns after
 P1 turned on at ff_cold. Each DAC line is now one gate from the same
 pre-drivers as P2D, and all late lines turn off within 40 ps of each other.
 
+Clock generator: gap lost with NAND phase gates
+-----------------------------------------------
+
+To start the transfer sooner, both phase gates were made NANDs straight from
+CLK. With 1u/0.13u series NMOS the gap between the phases fell to 0.18 ns at
+ff_cold, and NMOS long enough for 0.32 ns stretched it to 0.84 ns at ss_hot,
+which gave back all that the shorter path had gained. The delay of long NMOS
+spreads 2.7 times between those corners and that of long PMOS 2.3 times. Only
+p1's gate is a NAND now, and p2's gate, whose gap leads into the transfer,
+is a NOR with long PMOS (settle bench, ota1 extracted).
+
+Settle bench: CLK feedthrough read as resting current
+----------------------------------------------------
+
+Once the phase gates took CLK straight from the pin, the enhancer's resting
+current read 30 to 52 nA, against about 1 nA before. The largest value lay
+40 to 48 ps before CLK crossed mid-supply at the end of each step, in the
+first part of the 100 ps edge, and 0.2 ns earlier the currents were below
+1 nA. The rest window now ends 0.2 ns before that crossing and is still
+2 ns long.
+
 Comparator: hysteresis from the SR latch load
 ---------------------------------------------
 

@@ -22,6 +22,7 @@ SETTLE_STEP_TOLERANCE = 0.03
 STRETCH_FACTOR = 1.5
 MAIN_STEP = "0p6"
 REST_WINDOW = 2e-9
+REST_GUARD = 0.2e-9
 PHASE_SEARCH = 5e-9
 SAMPLING_START = 3
 OP_LIMIT = 0.02
@@ -154,7 +155,9 @@ def settle(directory):
         figures[f"isrc_peak_{name}_ua"] = source
         figures[f"isnk_peak_{name}_ua"] = sink
         figures[f"enhancer_mismatch_{name}_pct"] = peak_mismatch(source, sink)
-        rest = (t >= end - REST_WINDOW) & (t <= end)
+        # The phase gates take CLK straight from the pin, so the feedthrough of the CLK edge
+        # reaches the outputs 50 ps before CLK crosses mid-supply; the rest window stops short.
+        rest = (t >= end - REST_GUARD - REST_WINDOW) & (t <= end - REST_GUARD)
         figures[f"enhancer_rest_{name}_na"] = float(max(np.max(np.abs(isrc[rest])),
                                                         np.max(np.abs(isnk[rest])))) * 1e9
     # The last step is the full-scale one that the binding row judges.

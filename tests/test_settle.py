@@ -137,15 +137,29 @@ def test_rest_current_is_the_largest_at_a_window_end(tmp_path, corner):
     names, columns = record(STEPS)
     t = columns[0]
     starts = [9 * PERIOD + k * (STRETCH + HALF) for k in range(len(STEPS))]
-    # 30 nA sourced at the end of the second window, 40 nA sunk 3 ns before the end of the
-    # third, which lies outside the 2 ns rest window
-    columns[4][(t > starts[1] + STRETCH - 1.5e-9) & (t < starts[1] + STRETCH)] = 30e-9
+    # 30 nA sourced up to 0.25 ns before the end of the second window, 40 nA sunk 3 ns
+    # before the end of the third, which lies outside the 2 ns rest window, and a 50 nA
+    # spike of CLK feedthrough in the last 0.1 ns of the first and the last
+    columns[4][(t > starts[1] + STRETCH - 1.5e-9) & (t < starts[1] + STRETCH - 0.25e-9)] = 30e-9
     columns[5][(t > starts[2] + STRETCH - 3.5e-9) & (t < starts[2] + STRETCH - 2.5e-9)] = -40e-9
+    for start in (starts[0], starts[3]):
+        columns[5][(t > start + STRETCH - 0.1e-9) & (t < start + STRETCH)] = 50e-9
     write_table(tmp_path / "settle.dat", names, columns)
     figures = post.settle(tmp_path)
     assert figures["enhancer_rest_0p4_na"] == pytest.approx(30)
     assert figures["enhancer_rest_m0p6_na"] == pytest.approx(0, abs=1e-6)
+    assert figures["enhancer_rest_0p2_na"] == pytest.approx(0, abs=1e-6)
     assert figures["enhancer_rest_na"] == pytest.approx(30)
+
+
+def test_rest_current_just_inside_the_window_counts(tmp_path, corner):
+    names, columns = record(STEPS)
+    t = columns[0]
+    start = 9 * PERIOD + 3 * (STRETCH + HALF)
+    # 45 nA from 2.1 to 1.9 ns before the end, inside the window that stops 0.2 ns short
+    columns[4][(t > start + STRETCH - 2.1e-9) & (t < start + STRETCH - 1.9e-9)] = 45e-9
+    write_table(tmp_path / "settle.dat", names, columns)
+    assert post.settle(tmp_path)["enhancer_rest_0p6_na"] == pytest.approx(45)
 
 
 def test_peaks_outside_the_window_are_left_out(tmp_path, corner):
