@@ -55,7 +55,7 @@ p1's gate is a NAND now, and p2's gate, whose gap leads into the transfer,
 is a NOR with long PMOS (settle bench, ota1 extracted).
 
 Settle bench: CLK feedthrough read as resting current
-----------------------------------------------------
+-----------------------------------------------------
 
 Once the phase gates took CLK straight from the pin, the enhancer's resting
 current read 30 to 52 nA, against about 1 nA before. The largest value lay
