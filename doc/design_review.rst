@@ -199,7 +199,9 @@ figures are in the README.
        old enhancer the extracted 0.6 V step took 11.06 ns at ss_cold.
        Goals of 8.5 ns on the schematic and 9.0 ns extracted: the schematic
        no longer carries wire loads, and the extracted figure misses 9.0 ns
-       at ss_hot (listed in ``signoff/pending``).
+       at ss_hot (listed in ``signoff/pending``). A fourth change, the
+       clock generator's shorter path to the transfer (V9), took it from
+       9.73 to 9.27 ns at ss_hot.
      - settle_fast on the extracted netlist at every corner; our own goal
        on it.
    * - V3
@@ -245,7 +247,10 @@ figures are in the README.
        slewing was cut by the 220 µA tail against 40 µA output branches.
        With the estimated wire loads the 0.6 V step's excursion was 25 to
        48 mV on the schematic. On the extracted netlist it is 53 to 69 mV
-       (CI run of e8b47f4), so the 50 mV goal is missed (listed).
+       (CI run of e8b47f4), so the 50 mV goal is missed (listed). The three
+       enhancer attempts of V6 moved it at ss_cold from 52 mV to 77 mV (1:4
+       output mirrors), 65 mV (twice the boost capacitance) and 38 mV
+       (threshold at 0.4 of the tail, which leaves the enhancer on at rest).
      - our own row cm_excursion at every corner.
    * - V6
      - In the running modulator int1's steps are 0.21 to 0.39 V, where the
@@ -260,7 +265,15 @@ figures are in the README.
        0.4 V step from 9.94 to 9.14 ns at ss_cold on the schematic. On the
        extracted netlist the halves still differ by 77 to 89% and the slowest
        step takes 10.3 ns at ss_hot (CI run of e8b47f4), so both goals miss
-       (listed).
+       (listed). The peaks also miss our own 500 µA. Three attempts at
+       ss_cold, each a settle run with ota1 extracted, against 259 µA
+       sourced and 62 µA sunk on the 0.6 V step in 7.13 ns: output mirrors
+       of 1:4 (323 and 49 µA, 8.18 ns, a 77 mV common-mode excursion); boost
+       capacitors of twice the area (446 and 240 µA, 8.28 ns, the halves 97%
+       apart over the steps); threshold sinks at 0.4 of the tail (729 and
+       543 µA, but 253 µA left flowing at rest and 12.8 ns). Each buys peak
+       current with the settling row or the resting current, so the design
+       keeps 1:3 mirrors, the 9.1 µm boost capacitors and the 0.6 threshold.
      - our own rows settle_steps and enhancer_balance at every corner.
    * - V7
      - gain, psrr and stab1 set ota1's sense capacitors to the ideal
