@@ -9,60 +9,87 @@
 * ss_hot in the slow mode, so the sense closure is 10 Mohm and the weaker rerun 100 Mohm.
 .param rcm = 10meg
 
+* clocked pre-run
+.param period = {slow > 0.5 ? 200n : 25n}
+.param half = {period / 2}
+.param cycles = 8
+.param ramp = 20n
+.param hold = {slow > 0.5 ? 600n : 200n}
+.param edge = 0.2n
+.param nonoverlap = 0.6n
+.param delay = 0.3n
+.param tstop = {hold + cycles * period - 2 * edge}
+
 * supply and bias
-VVDD vdd 0 {vdd}
-IREF vdd iref 10u
+* Each source carries the held level as its DC value, which the op and the AC runs use, and
+* a ramp from 0 V for the pre-run.
+VVDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+IREF vdd iref dc 10u pwl(0 0 {ramp} 10u)
 RREF vdd iref 10meg
-VSL sl 0 {slow * vdd}
+VSL sl 0 dc {slow * vdd} pwl(0 0 {ramp} {slow * vdd})
 RSL sl slow 1k
-VSE se 0 {vdd}
+VSE se 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 RSE se sre_en 1k
 xbias vdd 0 iref slow ib1 ibs ib2 bias
 
 * references and common modes through 50 ohm
-VRP refp 0 {vcm + 0.3}
+VRP refp 0 dc {vcm + 0.3} pwl(0 0 {ramp} {vcm + 0.3})
 RRP refp vrefp 50
-VRN refn 0 {vcm - 0.3}
+VRN refn 0 dc {vcm - 0.3} pwl(0 0 {ramp} {vcm - 0.3})
 RRN refn vrefn 50
-VCM cmo 0 {vcm}
+VCM cmo 0 dc {vcm} pwl(0 0 {ramp} {vcm})
 RCM cmo vcm 50
-VCI cmi 0 {vcmi}
+VCI cmi 0 dc {vcmi} pwl(0 0 {ramp} {vcmi})
 RCI cmi vcmi 50
 
 * input at the common mode, 100 ohm a side
-VIP inp 0 {vcm}
+VIP inp 0 dc {vcm} pwl(0 0 {ramp} {vcm})
 RIP inp vinp 100
-VIN inn 0 {vcm}
+VIN inn 0 dc {vcm} pwl(0 0 {ramp} {vcm})
 RIN inn vinn 100
 
-* phases held by static sources through 1 kohm, p2 with D high to start
-VP1 sp1 0 0
+* phases as fractions of the supply, p2 with D high to start
+* The pre-run holds p1 and p2 together until HOLD, while the bias settles, then clocks with
+* D alternating as a zero input would. It ends in a p2 with D high. RST stays low. The
+* control section sets the DC values of each held state.
+VC1 c1 0 dc 0 pulse(1 0 {hold + half} {edge} {edge} {half + nonoverlap - edge} {period})
+VC1D c1d 0 dc 0 pulse(1 0 {hold + half + delay} {edge} {edge} {half + nonoverlap - edge} {period})
+VC2 c2 c2h dc 1 pulse(0 1 {hold + half + nonoverlap} {edge} {edge} {half - nonoverlap - 2 * edge} {period})
+VC2H c2h 0 dc 0 pwl(0 1 {hold} 1 {hold + edge} 0)
+VC2D c2d 0 dc 1 pulse(0 1 {hold + half + nonoverlap + delay} {edge} {edge} {half - nonoverlap - 2 * edge} {period})
+VCDP cdp 0 dc 1 pulse(0 1 {hold + period + half + nonoverlap + delay} {edge} {edge} {half - nonoverlap - 2 * edge} {2 * period})
+VCDN cdn 0 dc 0 pulse(0 1 {hold + half + nonoverlap + delay} {edge} {edge} {half - nonoverlap - 2 * edge} {2 * period})
+VCRS crs 0 dc 0
+VCLP clamp 0 dc 0 pwl(0 0 {ramp} 1 {hold} 1 {hold + edge} 0)
+
+* phase drivers through 1 kohm
+BP1 sp1 0 v = v(vdd) * v(c1)
 RP1 sp1 p1 1k
-VP1B sp1b 0 {vdd}
+BP1B sp1b 0 v = v(vdd) * (1 - v(c1))
 RP1B sp1b p1b 1k
-VP1D sp1d 0 0
+BP1D sp1d 0 v = v(vdd) * v(c1d)
 RP1D sp1d p1d 1k
-VP1DB sp1db 0 {vdd}
+BP1DB sp1db 0 v = v(vdd) * (1 - v(c1d))
 RP1DB sp1db p1db 1k
-VP2 sp2 0 {vdd}
+BP2 sp2 0 v = v(vdd) * v(c2)
 RP2 sp2 p2 1k
-VP2B sp2b 0 0
+BP2B sp2b 0 v = v(vdd) * (1 - v(c2))
 RP2B sp2b p2b 1k
-VP2D sp2d 0 {vdd}
+BP2D sp2d 0 v = v(vdd) * v(c2d)
 RP2D sp2d p2d 1k
-VP2DB sp2db 0 0
+BP2DB sp2db 0 v = v(vdd) * (1 - v(c2d))
 RP2DB sp2db p2db 1k
-VDP sdp 0 {vdd}
+BDP sdp 0 v = v(vdd) * v(cdp)
 RDP sdp dp 1k
-VDPB sdpb 0 0
+BDPB sdpb 0 v = v(vdd) * (1 - v(cdp))
 RDPB sdpb dpb 1k
-VDN sdn 0 0
+BDN sdn 0 v = v(vdd) * v(cdn)
 RDN sdn dn 1k
-VDNB sdnb 0 {vdd}
+BDNB sdnb 0 v = v(vdd) * (1 - v(cdn))
 RDNB sdnb dnb 1k
-VRS srs 0 0
+BRS srs 0 v = v(vdd) * v(crs)
 RRS srs rs 1k
-VRSB srsb 0 {vdd}
+BRSB srsb 0 v = v(vdd) * (1 - v(crs))
 RRSB srsb rsb 1k
 
 xint1 vdd 0 vinp vinn vrefp vrefn vcm vcmi ib1 ibs sre_en p1 p1b p1d p1db p2 p2b p2d p2db
@@ -79,36 +106,123 @@ xcomp vdd 0 o2p o2n pc q qb comp
 * on it, so the OTA sits in unity DC feedback at its clocked operating point. Resistors cannot
 * close these loops: the virtual grounds leak about 0.1 nA at 27 C (input-pair gates and
 * switch junctions), a volt across 10 Gohm. The inductors are 6 Gohm at 1 kHz and rise with
-* frequency, far above the 1 pF of Ci. The CMFB sense capacitors hold VCM - VBN against the
-* output average, which two resistors form.
-LHP o1p hp {lci}
-VHP hp xint1.gp {vcm - vcmi}
-LHN o1n hn {lci}
-VHN hn xint1.gn {vcm - vcmi}
+* frequency, far above the 1 pF of Ci. The CMFB sense capacitors hold their clocked voltage
+* against the output average, which two resistors form. The voltages come from the pre-run,
+* which opens the series resistors and shortens the inductors to 1 nH, because with 1 MH
+* inductors in the circuit ngspice stopped there with a time step too small.
+LHP o1p lp {lci}
+RHP lp hp 1
+VHP hp xint1.gp dc 0 pwl(0 0)
+LHN o1n ln {lci}
+RHN ln hn 1
+VHN hn xint1.gn dc 0 pwl(0 0)
 RKP o1p km {rcm} noisy=0
 RKN o1n km {rcm} noisy=0
-VKM km xint1.cmc 0
+VKM km xint1.cmc dc 0 pwl(0 0)
 
 * DC closure of int2, the same way
-LHP2 o2p hp2 {lci}
-VHP2 hp2 xint2.vgp {vcm - vcmi}
-LHN2 o2n hn2 {lci}
-VHN2 hn2 xint2.vgn {vcm - vcmi}
-LFS2 xint2.bfp vcm {lci}
+LHP2 o2p lp2 {lci}
+RHP2 lp2 hp2 1
+VHP2 hp2 xint2.vgp dc 0 pwl(0 0)
+LHN2 o2n ln2 {lci}
+RHN2 ln2 hn2 1
+VHN2 hn2 xint2.vgn dc 0 pwl(0 0)
+LFS2 xint2.bfp lf2 {lci}
+RFS2 lf2 vcm 1
 RKP2 o2p km2 {rcm} noisy=0
 RKN2 o2n km2 {rcm} noisy=0
-VKM2 km2 xint2.xamp.cmd 0
+VKM2 km2 xint2.xamp.cmd dc 0 pwl(0 0)
 
 * current injection for the double-injection method
 IDP 0 xint1.ainn dc 0 ac 0
 IDN 0 xint1.ainp dc 0 ac 0
 ICM 0 xint1.cmg dc 0 ac 0
 
+* output clamps of the pre-run's hold
+* With both phases on, only the refresh switches hold the OTA outputs, and the output common
+* mode sat 90 mV high at ss_cold. The clamps hold it to VCM, so the sense capacitors start
+* at VCM - VBC and Ci at VCM - VCMI. int1 starts at -0.15 V differential and then swings
+* about zero. The clamps carry no current after the hold, nor in the op.
+BKP o1p cmo i = v(clamp) * (v(o1p) - v(cmo) + 0.075) / 100
+BKN o1n cmo i = v(clamp) * (v(o1n) - v(cmo) - 0.075) / 100
+BKP2 o2p cmo i = v(clamp) * (v(o2p) - v(cmo)) / 100
+BKN2 o2n cmo i = v(clamp) * (v(o2n) - v(cmo)) / 100
+
+* the pre-run ends in its last p2, and reads the p1 before it and the same p2 two cycles earlier
+VTP tp1 0 {tstop - half}
+VTE tearly 0 {tstop - 2 * period}
+.tran 0.1n {tstop} 0 {period / 10}
+
 .control
+* pre-run with every closure path open
+let lclose = @lhp[inductance]
+let rclose = @rkp[resistance]
+let rclose2 = @rkp2[resistance]
+foreach path lhp lhn lhp2 lhn2 lfs2
+  alter $path = 1n
+end
+foreach path rhp rhn rhp2 rhn2 rfs2 rkp rkn rkp2 rkn2
+  alter $path = 1e15
+end
+
+* A reltol of 1e-3 and a trtol of 14, as in the dc deck, cut the pre-run's time by about
+* half. Each moved its voltages by less than 1 mV.
+option reltol=1e-3 trtol=14
+run
+
+* common-mode voltages on the sense capacitors and Ci at the end of the last p2
+let last = length(time) - 1
+let ocm1 = (v(o1p)[last] + v(o1n)[last]) / 2
+let sense = ocm1 - v(xint1.cmc)[last]
+let ci = ocm1 - (v(xint1.gp)[last] + v(xint1.gn)[last]) / 2
+let ocm2 = (v(o2p)[last] + v(o2n)[last]) / 2
+let sense2 = ocm2 - v(xint2.xamp.cmd)[last]
+let ci2 = ocm2 - (v(xint2.vgp)[last] + v(xint2.vgn)[last]) / 2
+let prerun_ocm = ocm1 - v(vcm)[last]
+
+* the same at the end of the last p1, for the p1 state
+let tp1 = v(tp1)[0]
+meas tran p1_op find v(o1p) at=$&tp1
+meas tran p1_on find v(o1n) at=$&tp1
+meas tran p1_gp find v(xint1.gp) at=$&tp1
+meas tran p1_gn find v(xint1.gn) at=$&tp1
+meas tran p1_cmc find v(xint1.cmc) at=$&tp1
+meas tran p1_op2 find v(o2p) at=$&tp1
+meas tran p1_on2 find v(o2n) at=$&tp1
+meas tran p1_gp2 find v(xint2.vgp) at=$&tp1
+meas tran p1_gn2 find v(xint2.vgn) at=$&tp1
+meas tran p1_cmd find v(xint2.xamp.cmd) at=$&tp1
+let p1_sense = (p1_op + p1_on) / 2 - p1_cmc
+let p1_ci = (p1_op + p1_on - p1_gp - p1_gn) / 2
+let p1_sense2 = (p1_op2 + p1_on2) / 2 - p1_cmd
+let p1_ci2 = (p1_op2 + p1_on2 - p1_gp2 - p1_gn2) / 2
+
+* kept as strings, which outlive the pre-run's plot
+set p2_closure = ( "$&sense" "$&ci" "$&sense2" "$&ci2" )
+set p1_closure = ( "$&p1_sense" "$&p1_ci" "$&p1_sense2" "$&p1_ci2" )
+
+* settling check, the sense voltage two cycles earlier
+let tearly = v(tearly)[0]
+meas tran early_op find v(o1p) at=$&tearly
+meas tran early_on find v(o1n) at=$&tearly
+meas tran early_cmc find v(xint1.cmc) at=$&tearly
+let prerun_drift = sense - (early_op + early_on) / 2 + early_cmc
+set prerun = ( "$&prerun_ocm" "$&prerun_drift" )
+
+* close the loops again
+foreach path lhp lhn lhp2 lhn2 lfs2
+  alter $path = $&lclose
+end
+foreach path rhp rhn rhp2 rhn2 rfs2
+  alter $path = 1
+end
+alter rkp = $&rclose
+alter rkn = $&rclose
+alter rkp2 = $&rclose2
+alter rkn2 = $&rclose2
+option reltol=1e-4
 set wr_singlescale
 set wr_vecnames
-op
-set vh = "$&v(vdd)"
 
 * two passes: the closure as drawn, then ten times weaker
 foreach run 0 1
@@ -116,42 +230,36 @@ foreach run 0 1
 
     * phase states: 0 is p2, 1 is p1, 2 is p2 with RST
     if $state = 1
-      alter vp1 dc = $vh
-      alter vp1b dc = 0
-      alter vp1d dc = $vh
-      alter vp1db dc = 0
-      alter vp2 dc = 0
-      alter vp2b dc = $vh
-      alter vp2d dc = 0
-      alter vp2db dc = $vh
-      alter vdp dc = 0
-      alter vdpb dc = $vh
+      alter vc1 dc = 1
+      alter vc1d dc = 1
+      alter vc2 dc = 0
+      alter vc2d dc = 0
+      alter vcdp dc = 0
     else
-      alter vp1 dc = 0
-      alter vp1b dc = $vh
-      alter vp1d dc = 0
-      alter vp1db dc = $vh
-      alter vp2 dc = $vh
-      alter vp2b dc = 0
-      alter vp2d dc = $vh
-      alter vp2db dc = 0
-      alter vdp dc = $vh
-      alter vdpb dc = 0
+      alter vc1 dc = 0
+      alter vc1d dc = 0
+      alter vc2 dc = 1
+      alter vc2d dc = 1
+      alter vcdp dc = 1
     end
     if $state = 2
-      alter vrs dc = $vh
-      alter vrsb dc = 0
+      alter vcrs dc = 1
     else
-      alter vrs dc = 0
-      alter vrsb dc = $vh
+      alter vcrs dc = 0
     end
 
-    * sense capacitor voltages from the bias of this state
-    op
-    let vk = v(vcm) - v(xint1.xota.vbc)
-    alter vkm dc = $&vk
-    let vk2 = v(vcm) - v(xint2.xamp.vbn)
-    alter vkm2 dc = $&vk2
+    * the pre-run's voltages at the end of this phase, those of p2 in reset
+    if $state = 1
+      set closure = ( $p1_closure )
+    else
+      set closure = ( $p2_closure )
+    end
+    alter vkm dc = $closure[1]
+    alter vhp dc = $closure[2]
+    alter vhn dc = $closure[2]
+    alter vkm2 dc = $closure[3]
+    alter vhp2 dc = $closure[4]
+    alter vhn2 dc = $closure[4]
     op
     let ocm = (v(o1p) + v(o1n)) / 2 - v(vcm)
     let od = v(o1p) - v(o1n)
@@ -297,7 +405,9 @@ foreach run 0 1
     let dev_p1_icm = $icm1
     let dev_rst_ocm = $ocm2
     let dev_rst_icm = $icm2
-    wrdata stab1_op.dat dev_ocm dev_od dev_icm dev_id dev_p1_ocm dev_p1_od dev_p1_icm dev_rst_ocm dev_rst_icm
+    let prerun_ocm = $prerun[1]
+    let prerun_drift = $prerun[2]
+    wrdata stab1_op.dat dev_ocm dev_od dev_icm dev_id dev_p1_ocm dev_p1_od dev_p1_icm dev_rst_ocm dev_rst_icm prerun_ocm prerun_drift
     print dev_ocm dev_od dev_icm dev_id dev_p1_ocm dev_p1_od dev_p1_icm dev_rst_ocm dev_rst_icm
   end
   alter lhp = 1e7

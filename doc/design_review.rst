@@ -281,16 +281,33 @@ figures are in the README.
        show there (the gain bench read 3.3 mV of common-mode error where the
        clocked circuit sat 22 mV high).
      - moderate
-     - Not met in the AC benches. A pre-run that clocks int1 for 24 cycles
-       with ideal phases and takes the sense-capacitor and Ci voltages from
-       it worked at most corners, but stopped ngspice with a time step too
-       small in the slow mode at ss_cold and ss_hot, and the gain bench's
-       pre-run stopped at tt in the CI run, so the three decks still use the
-       ideal voltages (listed). The refresh is judged in clocked runs
-       instead: the start-up run prints int1's output common mode at the
-       phase ends over its last 32 cycles.
+     - gain, psrr and stab1 now clock int1 for 8 cycles with ideal phases
+       at their own corner and mode, after a hold that lets the bias settle,
+       take the sense-capacitor and Ci voltages at the end of the last p2
+       and close their loops with them. Each deck prints the pre-run's
+       output common mode and its drift over the last two cycles, and
+       refuses a drift above 1 mV. An earlier 24-cycle pre-run had stopped
+       with a time step too small because the closure's 1 MH inductors stayed
+       in the circuit; they are shortened to 1 nH for the pre-run. With the
+       clocked charge the gain bench's output common mode moved from -5.4 to
+       +6.5 mV to -15.7 to -6.6 mV, the gain by at most 0.15 dB and the
+       phase margins by at most 0.32° (single runs with ota1 extracted). The
+       pre-run costs 6 to 8 CPU-s a run.
+       Our own goal for int1's output common mode at the phase ends (10 mV)
+       is missed: 17.4 mV at ff_cold in the slow mode, 7.6 to 13.6 mV
+       elsewhere (startup runs, ota1 extracted, before the CI run). Most of
+       it appears at the end of p2, 8 to 10 mV below the end of p1, which
+       points at charge injected into the sense node when the refresh
+       switches open. Three attempts, at ff_cold in the slow mode: a
+       dummy switch on the sense node (11.8 to 8.9 mV on the schematic);
+       sense capacitors of twice the area (8.0 mV on the schematic);
+       dummies on the sense node and on both plates of each refresh
+       capacitor (4.7 mV on the schematic, but 24.6 mV against 17.4 mV
+       extracted, because the dummies' phase lines run beside the sense
+       wiring). None is in the design (listed).
      - our own row int1_output_cm (goal: at most 10 mV) from the startup
-       bench, both modes, every corner; startup row.
+       bench, both modes, every corner; startup row; the pre-run figures
+       of gain, psrr and stab1.
    * - V8
      - The settle bench's operating point converged only through ngspice's
        transient fallback in the CI run.
@@ -299,8 +316,10 @@ figures are in the README.
        common modes, inputs, bias current and clock with the supply, and
        none of them prints a gmin, source-stepping or transient-op fallback
        at tt, ss_cold, ss_hot or ff_cold. The op of the AC benches still
-       needs dynamic gmin stepping at tt and ss_cold, where a ramp cannot
-       help (listed).
+       needs dynamic gmin stepping at tt, ss_cold and ff_cold (listed). A
+       nodeset at the clocked pre-run's end values on ten nodes (outputs,
+       virtual grounds and sense nodes of both integrators) made it converge
+       directly at ss_hot only, so it was left out.
      - the run logs; ``signoff/pending`` for the AC benches.
    * - V9
      - The clock generator's timing had been measured with 150 fF lines,

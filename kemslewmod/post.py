@@ -26,6 +26,7 @@ REST_GUARD = 0.2e-9
 PHASE_SEARCH = 5e-9
 SAMPLING_START = 3
 OP_LIMIT = 0.02
+PRERUN_DRIFT = 1e-3
 SINE_SETTLING = 64
 SINE_CYCLES = 4096
 SINE_BIN = 5
@@ -250,6 +251,22 @@ def operating_point(path):
     return worst * 1e3
 
 
+def prerun(path):
+    """Output common-mode error of a deck's clocked pre-run and its settling, in mV.
+
+    The drift is the change of the sense-capacitor voltage over the pre-run's last two
+    cycles. A larger one means that the closure was read before the refresh had settled.
+    """
+    row = read_row(path, "prerun")
+    for name in ("prerun_ocm", "prerun_drift"):
+        if name not in row:
+            raise MeasurementError(f"{path}: no {name} column")
+    if abs(row["prerun_drift"]) > PRERUN_DRIFT:
+        raise MeasurementError(f"pre-run not settled: the sense voltage moved {row['prerun_drift'] * 1e3:.2f} mV "
+                               f"over its last two cycles, against {PRERUN_DRIFT * 1e3:.0f} mV")
+    return {"prerun_ocm_mv": row["prerun_ocm"] * 1e3, "prerun_drift_mv": row["prerun_drift"] * 1e3}
+
+
 def loop_margin(path):
     table = read_table(path)
     return measure.phase_margin(column(table, "frequency"), column(table, "lg"))
@@ -257,6 +274,7 @@ def loop_margin(path):
 
 def stab1(directory):
     figures = {"op_err_mv": operating_point(directory / "stab1_op.dat")}
+    figures.update(prerun(directory / "stab1_op.dat"))
     for loop, name in (("dm", "pm_deg"), ("cm", "cm_pm_deg"), ("p1", "p1_pm_deg"), ("rst", "rst_pm_deg")):
         figures[name] = loop_margin(directory / f"stab1_{loop}.dat")
     return figures
@@ -270,7 +288,9 @@ def stab2(directory):
 
 
 def psrr(directory):
-    return {"op_err_mv": operating_point(directory / "psrr_op.dat")}
+    figures = {"op_err_mv": operating_point(directory / "psrr_op.dat")}
+    figures.update(prerun(directory / "psrr_op.dat"))
+    return figures
 
 
 BENCHES = {"dc": dc, "startup": startup, "settle": settle, "stab1": stab1, "stab2": stab2,

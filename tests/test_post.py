@@ -102,7 +102,7 @@ def test_stab_operating_point_off_fails(tmp_path):
 def test_stab1_needs_every_loop(tmp_path):
     for loop in ("dm", "cm", "p1"):
         write_loop(tmp_path / f"stab1_{loop}.dat")
-    (tmp_path / "stab1_op.dat").write_text(" a dev_cm\n 1 0.001\n")
+    (tmp_path / "stab1_op.dat").write_text(" a dev_cm prerun_ocm prerun_drift\n 1 0.001 -0.008 0.0003\n")
     with pytest.raises(MeasurementError):
         post.stab1(tmp_path)
     write_loop(tmp_path / "stab1_rst.dat", poles=(1e4, 1e6))

@@ -166,7 +166,7 @@ def analytic_margin(a0, p1, p2):
 
 STAB1_OP = [("vdd", 1.2), ("dev_ocm", 1.6e-3), ("dev_od", 6e-13), ("dev_icm", 1.6e-3), ("dev_id", -6e-13),
             ("dev_p1_ocm", 1.7e-3), ("dev_p1_od", 2e-12), ("dev_p1_icm", 1.7e-3), ("dev_rst_ocm", 8e-4),
-            ("dev_rst_icm", 4.5e-4)]
+            ("dev_rst_icm", 4.5e-4), ("prerun_ocm", -8.4e-3), ("prerun_drift", -3.3e-4)]
 
 
 def write_op(path, row):
@@ -209,7 +209,7 @@ def test_stab2_maps_each_loop_to_its_figure(tmp_path):
     assert figures["op_err_mv"] == pytest.approx(4)
 
 
-@pytest.mark.parametrize("name", [name for name, _ in STAB1_OP[1:]])
+@pytest.mark.parametrize("name", [name for name, _ in STAB1_OP if name.startswith("dev")])
 def test_operating_point_guard_reads_every_dev_column(tmp_path, name):
     write_stab1(tmp_path, changed(STAB1_OP, name, -19e-3))
     assert post.stab1(tmp_path)["op_err_mv"] == pytest.approx(19)
@@ -218,14 +218,50 @@ def test_operating_point_guard_reads_every_dev_column(tmp_path, name):
         post.stab1(tmp_path)
 
 
+PSRR_OP = [("vdd", 1.32), ("dev_ocm", 3e-3), ("dev_od", 1e-3), ("dev_icm", -2e-3), ("prerun_ocm", -8.4e-3),
+           ("prerun_drift", -3.3e-4)]
+
+
 def test_operating_point_guard_ignores_the_scale_column(tmp_path):
     # ngspice's first column holds the supply, far above the 20 mV limit
-    row = [("vdd", 1.32), ("dev_ocm", 3e-3), ("dev_od", 1e-3), ("dev_icm", -2e-3)]
-    write_op(tmp_path / "psrr_op.dat", row)
-    assert post.psrr(tmp_path) == {"op_err_mv": pytest.approx(3)}
-    write_op(tmp_path / "psrr_op.dat", changed(row, "dev_icm", -20.5e-3))
+    write_op(tmp_path / "psrr_op.dat", PSRR_OP)
+    assert post.psrr(tmp_path)["op_err_mv"] == pytest.approx(3)
+    write_op(tmp_path / "psrr_op.dat", changed(PSRR_OP, "dev_icm", -20.5e-3))
     with pytest.raises(MeasurementError):
         post.psrr(tmp_path)
+
+
+# clocked pre-run of the AC benches
+
+def test_prerun_figures_in_millivolts(tmp_path):
+    write_op(tmp_path / "psrr_op.dat", PSRR_OP)
+    figures = post.psrr(tmp_path)
+    assert figures["prerun_ocm_mv"] == pytest.approx(-8.4)
+    assert figures["prerun_drift_mv"] == pytest.approx(-0.33)
+    write_stab1(tmp_path)
+    assert post.stab1(tmp_path)["prerun_ocm_mv"] == pytest.approx(-8.4)
+
+
+@pytest.mark.parametrize("drift, settled", [(0.9e-3, True), (-0.9e-3, True), (1.1e-3, False), (-1.1e-3, False)])
+def test_unsettled_prerun_fails(tmp_path, drift, settled):
+    write_op(tmp_path / "psrr_op.dat", changed(PSRR_OP, "prerun_drift", drift))
+    write_stab1(tmp_path, changed(STAB1_OP, "prerun_drift", drift))
+    for bench in (post.psrr, post.stab1):
+        if settled:
+            assert bench(tmp_path)["prerun_drift_mv"] == pytest.approx(drift * 1e3)
+        else:
+            with pytest.raises(MeasurementError):
+                bench(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["prerun_ocm", "prerun_drift"])
+def test_prerun_column_missing_fails(tmp_path, name):
+    write_op(tmp_path / "psrr_op.dat", [(key, value) for key, value in PSRR_OP if key != name])
+    with pytest.raises(MeasurementError):
+        post.psrr(tmp_path)
+    write_stab1(tmp_path, [(key, value) for key, value in STAB1_OP if key != name])
+    with pytest.raises(MeasurementError):
+        post.stab1(tmp_path)
 
 
 def test_loop_with_a_missing_or_garbled_file_fails(tmp_path):
@@ -384,10 +420,11 @@ def test_sine_garbled_stream_fails(tmp_path, corner, ideal_bits):
 # command line
 
 def test_main_prints_each_figure(tmp_path, monkeypatch, capsys):
-    write_op(tmp_path / "psrr_op.dat", [("vdd", 1.2), ("dev_ocm", 3.25e-3), ("dev_od", 1e-3)])
+    write_op(tmp_path / "psrr_op.dat", [("vdd", 1.2), ("dev_ocm", 3.25e-3), ("dev_od", 1e-3), ("prerun_ocm", -8.5e-3),
+                                        ("prerun_drift", 2.5e-4)])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "psrr"]) == 0
-    assert capsys.readouterr().out == "op_err_mv = 3.25\n"
+    assert capsys.readouterr().out == "op_err_mv = 3.25\nprerun_ocm_mv = -8.5\nprerun_drift_mv = 0.25\n"
 
 
 def test_main_fails_on_bad_data_or_usage(tmp_path, monkeypatch, capsys):
@@ -416,3 +453,16 @@ def test_sine_deck_matches_the_post():
     assert ".param period = 25n" in deck
     saves = [line for line in deck.splitlines() if line.startswith(".save")]
     assert saves == [".save v(clk) v(dout) v(rst)"]
+
+
+@pytest.mark.parametrize("bench", ["psrr", "stab1"])
+def test_ac_deck_writes_its_prerun_columns(bench):
+    deck = (Path(__file__).parent.parent / "benches" / f"{bench}.sp").read_text()
+    writes = [line.split() for line in deck.splitlines() if line.strip().startswith(f"wrdata {bench}_op.dat")]
+    assert len(writes) == 1
+    assert {"prerun_ocm", "prerun_drift"} <= set(writes[0])
+
+
+def test_gain_deck_holds_the_posts_settling_limit():
+    deck = (Path(__file__).parent.parent / "benches" / "gain.sp").read_text()
+    assert f"let settled = abs(prerun_drift) lt {post.PRERUN_DRIFT * 1e3:g}\n" in deck
