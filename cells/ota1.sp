@@ -42,9 +42,12 @@ XNM2 F2 CMG VSS VSS sg13_lv_nmos w=16u l=1u ng=8
 
 * folding-node clamps
 * A slewing step cuts one output branch off, and its folding node would rise to the tail.
-* Each PMOS in its own well starts to conduct near 0.45 V, so the node recovers sooner.
-XQ1 VSS VSS F1 F1 sg13_lv_pmos w=10u l=0.13u ng=2
-XQ2 VSS VSS F2 F2 sg13_lv_pmos w=10u l=0.13u ng=2
+* Each PMOS in its own well conducts once the node is well above its resting level, so the
+* node recovers sooner. At 10u/0.13u they leaked 3.7 uA at ff, 105 C and 1.08 V, and their
+* conductance was the largest load on the folding nodes there (A0 46 dB). At L = 2u they stay
+* off at rest, and at 10u rather than 4u they still take 0.4 ns off the settling at ss_hot.
+XQ1 VSS VSS F1 F1 sg13_lv_pmos w=10u l=2u ng=2
+XQ2 VSS VSS F2 F2 sg13_lv_pmos w=10u l=2u ng=2
 
 * output branches, 40 uA each
 XNC1 OUTN VCN F1 VSS sg13_lv_nmos w=32u l=1u ng=8        ; density of XNK at twice the current
@@ -101,13 +104,22 @@ XSAB A2 INP S1 VDD sg13_lv_pmos w=3u l=0.5u
 XSC B1 INN S2 VDD sg13_lv_pmos w=3u l=0.5u
 XSCB B2 INP S2 VDD sg13_lv_pmos w=3u l=0.5u
 
+* threshold reference
+* The threshold sinks mirror a copy of the enhancer's own unit instead of VBN. On VBN they
+* compared IBS with IB, two outputs of the bias cell, and in the slow mode, where both run
+* in weak inversion, that ratio spread so far over mismatch that one sample held a half's
+* output stage on at rest and its PSRR fell to 39 dB.
+XPK VBT IBS VDD VDD sg13_lv_pmos w=2.5u l=0.5u           ; 5 uA, as XSB
+XNT VBT VBT VSS VSS sg13_lv_nmos w=4u l=2u ng=2          ; density of the threshold sinks
+XET VBT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; holds VBT at VSS while XEP holds IBS off
+
 * threshold sinks, 0.6 of the tail
 * The drawn enhancer nodes carry about 20 fF each. A threshold at 0.8 of the tail then
 * left the sinking half idle at ss_cold, and the 0.6 V step took 11 ns extracted.
-XTA1 A1 VBN VSS VSS sg13_lv_nmos w=4.8u l=2u ng=2       ; 6 uA
-XTA2 A2 VBN VSS VSS sg13_lv_nmos w=4.8u l=2u ng=2
-XTB1 B1 VBN VSS VSS sg13_lv_nmos w=4.8u l=2u ng=2
-XTB2 B2 VBN VSS VSS sg13_lv_nmos w=4.8u l=2u ng=2
+XTA1 A1 VBT VSS VSS sg13_lv_nmos w=4.8u l=2u ng=2       ; 6 uA
+XTA2 A2 VBT VSS VSS sg13_lv_nmos w=4.8u l=2u ng=2
+XTB1 B1 VBT VSS VSS sg13_lv_nmos w=4.8u l=2u ng=2
+XTB2 B2 VBT VSS VSS sg13_lv_nmos w=4.8u l=2u ng=2
 XEA1 A1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XEA2 A2 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XEB1 B1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u

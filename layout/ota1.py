@@ -35,7 +35,8 @@ SLOT_GAP = 0.8
 ISOLATED_GAP = 2.6
 ROW_GAP = 1.2
 MAX_PART_UM = 75.0
-QUIET = {"CMC", "CMG", "VBC"}
+QUIET = {"CMC", "CMG", "VBC", "INP", "INN"}
+INPUTS = {"INP", "INN"}
 
 # rows from bottom to top; ("XM1", 0) is the first part of a split device, ("dummy", "XM1") a dummy sized like it
 ROWS = [
@@ -56,7 +57,7 @@ ROWS = [
     # slew-rate enhancer, each mirror chain in one row beside its input pair
     ["XTA1", "XEA1", "XDA1", "XNA1", "XPV1", "XPE1", "XEE1", "XPF1", "XDG1", "XHG1", "XEG1", "XOA1",
      "XTB1", "XEB1", "XDB1", "XNB1", "XPU1", "XPD1", "XEC1", "XOB1"],
-    ["XCB1", "XSA", "XSAB", "XST1", "XSB", "XEP", "XEJ", "XEI", "XCB2", "XSC", "XSCB", "XST2"],
+    ["XCB1", "XSA", "XSAB", "XST1", "XSB", "XPK", "XNT", "XET", "XEP", "XEJ", "XEI", "XCB2", "XSC", "XSCB", "XST2"],
     ["XTA2", "XEA2", "XDA2", "XNA2", "XPV2", "XPE2", "XEE2", "XPF2", "XDG2", "XHG2", "XEG2", "XOA2",
      "XTB2", "XEB2", "XDB2", "XNB2", "XPU2", "XPD2", "XEC2", "XOB2"],
 ]
@@ -292,12 +293,13 @@ def well(item):
     return "own" if item.own_well else "vdd" if item.pmos else None
 
 
-def free_column(wanted, span, taken):
+def free_column(wanted, span, taken, clearance=SPINE_PITCH):
     """The x nearest `wanted` on the pitch grid where a vertical Metal4 wire over the channel
     indices `span` meets no other such wire."""
     for step in range(400):
         x = snap(wanted + (step + 1) // 2 * PITCH * (1 if step % 2 else -1))
-        if all(abs(x - other) >= SPINE_PITCH - 1e-6 or span[1] < low or high < span[0] for other, (low, high) in taken):
+        if all(abs(x - other) >= max(clearance, apart) - 1e-6 or span[1] < low or high < span[0]
+               for other, (low, high), apart in taken):
             return x
     raise RuntimeError("no free column for a spine")
 
@@ -369,14 +371,23 @@ def build(path):
     for number, row in enumerate(floor):
         for pin in row["pins"]:
             channels_of.setdefault(pin[1], set()).add(number)
-    taken = [(pin[2], (number, number)) for number, row in enumerate(floor) for pin in row["pins"] if pin[0] == "metal4"]
+    taken = [(pin[2], (number, number), SPINE_PITCH) for number, row in enumerate(floor) for pin in row["pins"] if pin[0] == "metal4"]
     spines = {}
     for net in sorted(channels_of, key=lambda net: (-len(channels_of[net]), net)):
         if len(channels_of[net]) > 1:
             xs = sorted(pin[2] for row in floor for pin in row["pins"] if pin[1] == net)
             span = (min(channels_of[net]), max(channels_of[net]))
-            spines[net] = free_column(xs[len(xs) // 2], span, taken)
-            taken.append((spines[net], span))
+            # The input spines run the height of the cell over and beside supply-following
+            # nets (VDD, EN, IBS), and a few fF more on one input than the other set the
+            # PSRR. They run side by side, so they cross the same shapes, and keep three
+            # pitches to every other spine.
+            wanted = xs[len(xs) // 2]
+            clearance = SPINE_PITCH
+            if net in INPUTS:
+                clearance = 3 * SPINE_PITCH
+                wanted = next((spines[other] for other in sorted(INPUTS) if other in spines), wanted)
+            spines[net] = free_column(wanted, span, taken, clearance)
+            taken.append((spines[net], span, clearance))
 
     # rows and channels from the bottom up
     y = 0.0
@@ -398,11 +409,18 @@ def build(path):
             if max(xs) - min(xs) < 0.3:
                 # Metal3 needs 0.144 um2 of area.
                 xs.append(min(xs) + 0.3)
-        numbers = pack([(net, min(xs), max(xs)) for net, xs in spans.items() if net not in QUIET])
-        # The CMFB sense and gate nodes get tracks of their own at the top of the channel with
-        # an empty track below, because a clock track beside the sense node moved int1's
-        # output common mode by 40 mV in every p2.
-        for net in sorted(QUIET & spans.keys()):
+        # A VSS track runs under the input tracks as a shield. Without it the lower input track
+        # took 2 to 3 fF more from the supply-following tracks below than the upper one, which
+        # held the extracted PSRR near 50 dB on every sample.
+        quiet = sorted(QUIET & spans.keys())
+        if INPUTS & spans.keys() and "VSS" in spans:
+            spans["VSS"] += [x for net in INPUTS & spans.keys() for x in spans[net]]
+            quiet.insert(0, "VSS")
+        numbers = pack([(net, min(xs), max(xs)) for net, xs in spans.items() if net not in quiet])
+        # The CMFB sense and gate nodes and the inputs get tracks of their own at the top of
+        # the channel with an empty track below, because a clock track beside the sense node
+        # moved int1's output common mode by 40 mV in every p2.
+        for net in quiet:
             numbers[net] = max(numbers.values(), default=-1) + 2
         base = top + ROW_GAP
         row["tracks"] = {net: snap(base + number * PITCH) for net, number in numbers.items()}
