@@ -181,9 +181,10 @@ Slew-rate enhancer
 The enhancer has two halves, each a PMOS pair on the OTA inputs with a 10 µA
 tail and a boost capacitor on its tail node. A pair drain feeds an NMOS diode
 in parallel with a threshold sink of 6 µA, 0.6 of the tail, so the half stays
-off until one side of the pair carries more than the sink. The pair is sized
-for moderate inversion, so the threshold falls inside the OTA's linear input
-range. When an input step pulls the tail node down, the boost capacitor
+off until one side of the pair carries more than the sink. The threshold
+sinks mirror a copy of the enhancer's own 5 µA unit (node VBT), so the
+threshold is a ratio within one bias chain. The pair is sized for moderate
+inversion, so the threshold falls inside the OTA's linear input range. When an input step pulls the tail node down, the boost capacitor
 discharges through the conducting device and charges the mirror gates far
 faster than the tail current alone could.
 

@@ -199,6 +199,39 @@ case (CI run of commit cb83b26, schematic), against 50 dB for the row and
 56 dB for the plan's target. A
 gain-boosted NMOS cascode is the next step if more is needed.
 
+First OTA: enhancer on at rest in the slow mode
+-----------------------------------------------
+
+One of 20 mismatch samples gave 39.4 dB of supply rejection in the slow
+mode, against 57 dB or more on the others (CI run of e8b47f4). On that
+sample one sourcing output device was on at rest, with its gate 290 mV below
+VDD. The threshold sinks were biased from VBN, which comes from IB, while the
+enhancer tails come from IBS, a separate output of the bias cell. In the slow
+mode both run in weak inversion, and their ratio spread over mismatch far
+enough to overcome the 0.6 threshold. The sinks now mirror a copy of IBS
+(VBT). Over 100 slow-mode samples on the schematic the largest threshold node
+fell from 0.297 V to 0.154 V, and the extracted PSRR is at least 57.1 dB on
+all 40 samples of both modes.
+
+First OTA: supply rejection set by the input wiring
+---------------------------------------------------
+
+With the outlier mended, the extracted PSRR sat at 49 to 52 dB on every
+sample, against 56 to 92 dB on the schematic, so the floor came from the
+layout. VDD coupled 5.9 fF more to INN than to INP, and IBS 5.3 fF more to
+INP than to INN. The inputs now run on tracks of their own with a VSS track
+under them, and their vertical wires run side by side, clear of the others.
+Every difference between the two inputs is now below 0.33 fF.
+
+First OTA: clamp leakage at fast, hot and low supply
+----------------------------------------------------
+
+At ff, 105 C and 1.08 V ota1 gave 46.2 dB of gain. The folding-node clamps
+(10u/0.13u) leaked 3.7 µA, and their 69 µS was the largest load on the
+folding nodes. At L = 2u they stay off at rest. The gain there rose to
+49.9 dB in the fast mode, and the slow mode, whose sinks sit at their knee
+(design review V4), is still at 48.7 dB (listed).
+
 First OTA: folding node slow to recover after slewing
 -----------------------------------------------------
 
