@@ -16,6 +16,13 @@ VVDD vdd 0 pwl(0 0 {ramp} {vdd})
 IREF vdd iref pwl(0 0 {ramp} 10u)
 RREF vdd iref 10meg
 
+* ramp breakpoints
+* Steps double freely while everything ramps, and one of 3.7 ns across the turn-on of
+* the devices left ngspice unable to take the next step (time step too small at about
+* 8 ns). A breakpoint every nanosecond of the ramp keeps the steps short there.
+VRB rb 0 pwl(0 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0
++ 11n 1 12n 0 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0)
+
 * references through 50 ohm
 VRP refp 0 pwl(0 0 {ramp} {vcm + 0.3})
 RRP refp vrefp 50
@@ -45,11 +52,13 @@ RSE se sre_en 1k
 VRS rs 0 pwl(0 0 {ramp} {vdd} {release} {vdd} {release + 100p} 0)
 RRS rs rst 1k
 
-* time-step breakpoints
-* The comparator decides in the first 2 ns of p1. Breakpoints every 0.5 ns there restart
-* the step short, because longer steps across the decision stopped ngspice at ss_cold
-* (time step too small at node iref).
-VBK brk 0 pulse(0 1 {period / 2 + 0.5n} 0.5n 0.5n 0.5n {period})
+* decision breakpoints
+* The comparator decides in the first 2 ns of p1. Breakpoints every 0.25 ns there restart
+* the step short. With none, slow-mode runs at ff_cold (0.3 FS) and at tt (-0.5 FS) stopped
+* with a time step too small at a CLK rise and 0.6 ns after one, and with one every 0.5 ns
+* the run at tt (0.3 FS) stopped 0.9 ns after a CLK rise.
+VBK brk 0 pulse(0 1 {period / 2 + 0.25n} 0.25n 0.25n 0.25n {period})
+VBL brl 0 pulse(0 1 {period / 2 + 1.25n} 0.25n 0.25n 0.25n {period})
 
 xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi iref clk slow sre_en rst dout doutb kemslewmod
 
@@ -57,21 +66,27 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi iref clk slow sre_en rst dout doutb ke
 CDO dout 0 5f
 CDB doutb 0 5f
 
-* The loop needs the bitstream, not 0.01% waveforms, and the looser tolerances
-* halve the run time. KLU is kept to the transient decks because it breaks .noise.
-.options reltol=1e-3 trtol=14
+* solver
+* The loop needs the bitstream, not 0.01% waveforms, so reltol and trtol are loose.
+* Damped trapezoidal integration replaces the configuration's gear because it takes
+* over a third fewer iterations at these tolerances. Plain trapezoidal rang through the
+* reset and left int1 0.8 mV off at RST release in fast mode, and xmu=0.4 damps that.
+* The stops we traced had a NaN in the solution (set ngdebug prints it), and ngspice
+* then names the first node in deck order, so "trouble with node iref" does not point
+* at the bias cell.
+.options reltol=1e-3 trtol=14 method=trap xmu=0.4
+
+* KLU is kept to the transient decks because it breaks .noise.
 .options klu
 
-* Without a tiny shunt on every node the operating point of the whole modulator
-* fails at ss_cold (trouble with node iref), even though the circuit is fine.
+* A 0.1 pS shunt gives the nodes between open switches a DC path.
 .options rshunt=1e13
 
 .save v(clk) v(dout) v(rst) vvdd#branch v(vcmi)
 + v(xdut.xint1.ainp) v(xdut.xint1.ainn) v(xdut.xint2.ainp) v(xdut.xint2.ainn)
-* The clock edges and VBK's corners are breakpoints, after which ngspice restarts from a
-* short step, so the largest step can grow to a fiftieth of the period in between (4 ns in
-* slow mode).
-.tran 0.1n {tstop} 0 {period / 50}
+* The largest step is a 25th of the period (1 ns fast, 8 ns slow). With a tenth and plain
+* trapezoidal, int1's step a cycle came out 0.7 mV off in fast mode.
+.tran 0.1n {tstop} 0 {period / 25}
 .control
 set wr_singlescale
 set wr_vecnames

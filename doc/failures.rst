@@ -156,6 +156,23 @@ input switches and the new enhancer the operating point failed again at
 ss_cold, in both modes, so the dc deck now ramps the supply over the first
 20 ns, as the settle deck does, and starts from the trivial operating point.
 
+Whole modulator: time step too small in the slow mode
+-----------------------------------------------------
+
+The dc run at ss_cold in the slow mode stopped 2.6 ns after a CLK rise with
+a time step too small at node iref. That node only comes first in the deck:
+with ``set ngdebug`` ngspice reports a NaN in the solution, and moving the
+bias sources to the end of the deck moved the name to vrefp. Every one of
+seven such stops was in the slow mode, nearly all within 2.6 ns of a CLK
+rise, and changing the iteration limit, gmin, abstol or vntol left each at
+the same instant, while a change of the step sequence moved it. The device
+that returns the NaN was not found. The deck now integrates with damped
+trapezoidal steps (``xmu=0.4``), which also take a third fewer iterations
+than gear, sets breakpoints every nanosecond of the supply ramp and every
+0.25 ns in the first 2.5 ns of p1, and caps the step at a 25th of the
+period. All 22 dc runs of the sign-off finish with it, which is measured,
+not proven: another corner or seed could still meet a stop.
+
 Settle measurement: feedthrough counted as sampling error
 ---------------------------------------------------------
 

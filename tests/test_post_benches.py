@@ -448,8 +448,10 @@ def test_sine_deck_matches_the_post():
     deck = (Path(__file__).parent.parent / "benches" / "sine.sp").read_text()
     assert f".param fin = {{{post.SINE_BIN} / ({post.SINE_CYCLES} * period)}}" in deck
     assert f"(64 + {post.SINE_CYCLES} + 0.5) * period" in deck and post.SINE_SETTLING == 64
-    # -6 dBFS: 0.15 V a side, 0.3 V differential against the 0.6 V full scale
-    assert "sin({vcm} 0.15 {fin})" in deck and "sin({vcm} -0.15 {fin})" in deck
+    # -6 dBFS: 0.15 V a side, 0.3 V differential against the 0.6 V full scale, on the
+    # ramped common mode
+    assert "VIPS inp inc sin(0 0.15 {fin})" in deck and "VINS inn inc sin(0 -0.15 {fin})" in deck
+    assert "VIC inc 0 pwl(0 0 {ramp} {vcm})" in deck
     assert ".param period = 25n" in deck
     saves = [line for line in deck.splitlines() if line.startswith(".save")]
     assert saves == [".save v(clk) v(dout) v(rst)"]
