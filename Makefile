@@ -16,7 +16,7 @@ JOBS ?= 1
 
 help:
 	@echo "make check        unit tests of the measurement code, the model of the ideal loop and the rule script (under a minute)"
-	@echo "make test         what CI runs: check, layout, rules, both sign-offs and the pending list (about an hour on 8 cores)"
+	@echo "make test         what CI runs: check, layout, rules, both sign-offs and the pending list (about half an hour on 8 cores)"
 	@echo "make sim          whole modulator at CORNER (tt), SLOW (0) and XIN (0.3): bitstream mean and power (2 to 10 CPU-min)"
 	@echo "make layout       draw ota1 into build/ota1.gds from the sizes in cells/ota1.sp"
 	@echo "make rules        our own LU.b and wide-metal spacing check of build/ota1.gds"

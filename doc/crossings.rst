@@ -46,16 +46,12 @@ in every run here.
 Results
 -------
 
-From ``signoff sim signoff/crossings/kemslewmod.toml BENCH --samples 0
---at slow=0`` at the five corners, the commands that ``make crossings``
-runs, on the working tree of 2026-12-25 that became the commit which added
-this file, with ota1's folding-node level device at 0.8u (0.9u since). The
-gain bench of those runs first clocked int1 with ideal phases and closed its
-loops with the voltages that run left, and the int1 output CM column comes
-from that clocked run. The gain bench has since gone back to its DC closure
-(design review V7), so these gain figures are not from the present deck. The
-gain run at ss_cold_high was repeated once with a shorter step in that clocked
-run, after its first run stopped with a time step too small.
+From ``make crossings JOBS=5``, which runs ``signoff sim
+signoff/crossings/kemslewmod.toml BENCH --samples 0 --at slow=0`` for each
+bench at the five corners, on the circuit and decks of commit fb522e0 with
+ota1 from its extracted layout. The gain bench clocks int1 for 8 cycles
+before it closes its loops (design review V7). The int1 output CM column is
+the start-up run's figure at the phase ends over its last 32 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -68,49 +64,52 @@ run, after its first run stopped with a time step too small.
      - ota2 CM phase margin (deg)
      - Start-up (cycles)
    * - ss_cold
-     - 53.78
-     - 0.242
-     - 9.2
+     - 53.81
+     - 0.258
+     - 6.9
      - 93.3
      - 93.8
      - 4
    * - ss_cold_high
-     - 55.32
-     - 0.349
-     - 10.5
+     - 55.35
+     - 0.361
+     - 10.6
      - 88.3
      - 92.1
      - 2
    * - ff_hot_low
-     - 45.04
-     - 0.120
-     - 32.3
+     - 49.86
+     - 0.157
+     - 8.0
      - 85.2
      - 95.7
-     - 3
+     - 0
    * - ss_fast_passives
-     - 53.76
-     - 0.239
-     - 10.9
+     - 53.79
+     - 0.253
+     - 10.2
      - 90.8
      - 95.3
      - 4
    * - ff_slow_passives
-     - 55.52
-     - 0.360
-     - 9.8
+     - no figure
+     - no figure
+     - 9.4
      - 86.4
      - 92.1
      - 2
 
 ota2 and the whole modulator work at every crossing, and the start-up row
-holds. ota1 misses its 50 dB gain at ff_hot_low (45.0 dB), where the fast
-process at 105 C and 1.08 V leaves the output branch with less headroom than
-at ss_hot, and its output common mode sits 32 mV off in the clocked run. This
-case is not mended yet and is listed in ``signoff/pending``; it belongs with
-the output range and gain cases V3 and V4 of the design review. The int1
-range and output common-mode figures miss our own goals at several crossings,
-as they do at the locked corners.
+holds. ota1's gain at ff_hot_low rose from 45.0 dB in the first run of this
+table to 49.86 dB in the fast mode once the folding-node clamps stopped
+leaking (doc/failures.rst), and is still short of the 50 dB row. A gain run in
+the slow mode there gave 48.7 dB with the output common mode 28.6 mV low
+(``--at slow=1``, same commit), because the slow mode's folding sinks sit at
+their knee (design review V4). At ff_slow_passives the gain bench gave no
+figure: the transient operating point of its clocked pre-run failed with a
+time step too small. Both cases are listed in ``signoff/pending``. The int1
+range and output common-mode figures miss our own goals at several
+crossings, as they do at the locked corners.
 
 Transistor-level sine
 ---------------------

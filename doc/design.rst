@@ -249,7 +249,7 @@ Budgets
        enhancer_rest and enhancer_rest_mismatch
    * - settling of int1
      - 10 ns from the CLK fall, extracted
-     - about 1.6 ns of phase and switch delay at the slow corners, the rest
+     - about 1.1 ns of phase and switch delay at the slow corners, the rest
        slewing and linear settling; rows settle_fast and settle_steps
    * - power
      - 2.0 mW fast, 0.3 mW slow

@@ -231,7 +231,12 @@ figures are in the README.
        (52 dB at ss_hot but no settling margin), two-density level
        generators (the slow-mode gain fell). A level that holds in both
        modes needs the SLOW state inside ota1, which is a new port. The
-       gain row itself holds at every corner in both modes.
+       gain row itself holds at every corner in both modes (50.13 dB worst,
+       ss_hot in the slow mode). The same knee leaves the slow mode at
+       48.7 dB at the crossing of ff devices, 1.08 V and 105 C, where two
+       more attempts, run with 4u clamps, did not reach 50 dB (CMFB devices
+       at L = 2 µm, 49.2 dB; folding sinks at L = 3 µm, 49.3 dB with the
+       output common mode 21 mV low; listed).
      - rows ota1_gain (kemslewmod) and ota1_dc_gain (ota1, extracted) in
        both modes; our own goal of 52 dB on ota1_gain.
    * - V5
@@ -344,7 +349,9 @@ figures are in the README.
        missed (listed): P1 ends 0.33 ns after the CLK fall at ss_hot, and a
        gap of 0.3 ns at ff_cold is at least 0.69 ns at ss_hot when its delay
        follows the devices, so about 1.02 ns is the floor of this kind of
-       generator.
+       generator. The 0.32 ns gap at ff_cold holds with ota1's extracted
+       phase-line loads, which the row judges; with ota1 as a schematic the
+       lines are lighter and the gap reads 0.295 ns.
      - our own rows clock_nonoverlap, bottom_plate_delay and phase_delay
        at every corner.
    * - V10
