@@ -297,7 +297,7 @@ figures are in the README.
        clocked charge the gain bench's output common mode moved from -5.4 to
        +6.5 mV to -15.7 to -6.6 mV, the gain by at most 0.15 dB and the
        phase margins by at most 0.32° (single runs with ota1 extracted,
-       before the ota1 changes of this session's PSRR fix); in the CI run of
+       before ota1's threshold reference and clamps changed); in the CI run of
        fb522e0 it reads -15.3 to -4.1 mV. The pre-run costs 6 to 8 CPU-s a
        run.
        Our own goal for int1's output common mode at the phase ends (10 mV)
