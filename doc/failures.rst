@@ -171,7 +171,10 @@ trapezoidal steps (``xmu=0.4``), which also take a third fewer iterations
 than gear, sets breakpoints every nanosecond of the supply ramp and every
 0.25 ns in the first 2.5 ns of p1, and caps the step at a 25th of the
 period. All 22 dc runs of the sign-off finish with it, which is measured,
-not proven: another corner or seed could still meet a stop.
+not proven: another corner or seed could still meet a stop. ``make sine
+CORNER=tt`` with the same settings stopped the same way in the fast mode,
+89.8 µs into its 104 µs, 0.9 ns after a CLK rise, while the comparator
+decides, so the stops are not confined to the slow mode.
 
 Settle measurement: feedthrough counted as sampling error
 ---------------------------------------------------------
