@@ -130,6 +130,12 @@ through the same post reads 80.2 to 85.2 dB over eight phases).
      - Signal (dBFS)
      - Largest in-band harmonic
      - Circuit and run
+   * - ss_hot
+     - 78.9
+     - -6.02
+     - third, -79.8 dBc
+     - ``make sine CORNER=ss_hot`` on the circuit of commit fb522e0, ota1
+       extracted
    * - tt
      - 83.0
      - -6.02
@@ -137,9 +143,11 @@ through the same post reads 80.2 to 85.2 dB over eight phases).
      - ``make sine CORNER=tt`` on the working tree of commit 7ad68ba with
        ota1's CMFB refresh gates at 2u/4u, ota1 as a schematic
 
-The runs at tt, ss_hot and ss_cold on the circuit of commit ad28156, with ota1
-from its extracted layout, were started on 2026-12-25 at 10:14 and had not
-finished when this file was written, on a machine shared with the CI run.
-The single-block runs that would locate the ss_hot harmonic of the first cut
-(which integrator, which phase) were not made. Both are listed in
+At ss_hot the present circuit gives 78.9 dB, against less than 72 dB for the
+first cut, whose third harmonic dominated the band. The run at tt on the same
+circuit stopped 89.8 µs into its 104 µs with a time step too small, 0.9 ns
+after a CLK rise (doc/failures.rst), so tt has no figure on the present
+circuit, and ss_cold was not run. The single-block runs that would locate the
+first cut's ss_hot harmonic (which integrator, which phase) were not made,
+because the harmonic is now 79.8 dB below the signal. Both gaps are listed in
 ``signoff/pending``.

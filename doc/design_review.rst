@@ -375,8 +375,11 @@ figures are in the README.
        third harmonic that dominated the band and an SNDR below 72 dB.
      - critical
      - ``make sine CORNER=...`` runs it outside CI and prints the SNDR and
-       the largest in-band harmonic, with its post under test. The runs on
-       the final circuit are recorded in doc/crossings.rst. The single-block
-       runs that would locate the ss_hot harmonic were not made yet
-       (listed).
+       the largest in-band harmonic, with its post under test. On the
+       circuit of commit fb522e0 with ota1 extracted, ss_hot gives 78.9 dB
+       with the third harmonic at -79.8 dBc, which meets the 76 dB goal
+       there; which of the changes since the first cut moved the harmonic
+       was not isolated. The run at tt stopped with a time step too
+       small and ss_cold was not run, and the single-block runs that would
+       locate the remaining harmonic were not made (listed; doc/crossings.rst).
      - doc/crossings.rst; ``signoff/pending``.
