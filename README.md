@@ -200,7 +200,10 @@ The CI run of commit fb522e0 (`.ci/run` on a clean clone with an empty HOME,
 budget of 200 CPU-min: signoff/kemslewmod.toml ended SIGNOFF OPEN and
 signoff/ota1.toml SIGNOFF PASS. Nearly all of the time is in the 22 dc runs of
 256 cycles on ota1's extracted netlist. The clocked pre-runs of gain, psrr and
-stab1 added about 5 CPU-min to the run.
+stab1 added about 5 CPU-min to the run. The CI run of commit 94f0eec, which
+changed documents and pending reasons only, passed again on an idle machine
+in 24 min 4 s and 174.1 CPU-min (10,399 s user, 49 s system), with the same
+table.
 
 ## Tools
 
