@@ -92,8 +92,8 @@ the start-up run's figure at the phase ends over its last 32 cycles.
      - 95.3
      - 4
    * - ff_slow_passives
-     - no figure
-     - no figure
+     - 55.52 (see below)
+     - 0.368 (see below)
      - 9.4
      - 86.4
      - 92.1
@@ -105,9 +105,22 @@ table to 49.86 dB in the fast mode once the folding-node clamps stopped
 leaking (doc/failures.rst), and is still short of the 50 dB row. A gain run in
 the slow mode there gave 48.7 dB with the output common mode 28.6 mV low
 (``--at slow=1``, same commit), because the slow mode's folding sinks sit at
-their knee (design review V4). At ff_slow_passives the gain bench gave no
-figure: the transient operating point of its clocked pre-run failed with a
-time step too small. Both cases are listed in ``signoff/pending``. The int1
+their knee (design review V4), and the case is listed in
+``signoff/pending``.
+
+At ff_slow_passives the gain bench of fb522e0 gave no figure in the fast
+mode. The pre-run finished, and the closed-loop operating point after it
+failed every homotopy (gmin, true gmin and source stepping) and then the
+transient operating point, with a NaN on every node. With the pre-run shared
+by the AC benches (``benches/prerun.inc``), whose enable and reset drivers
+differ from the old gain deck's only in elements that carry no DC current,
+gmin stepping succeeds there: 55.52 dB and 0.368 V a side in the fast mode,
+58.30 dB and 0.469 V in the slow mode (``signoff sim
+signoff/crossings/kemslewmod.toml gain --samples 0 --corner
+ff_slow_passives --at slow=0,1``, ota1 extracted). Either of those two
+changes alone was enough, so the old stop sat on an edge of the gmin
+homotopy. It can come back with any change until the operating points
+converge directly (design review V8, listed). The int1
 range and output common-mode figures miss our own goals at several
 crossings, as they do at the locked corners.
 

@@ -323,10 +323,24 @@ figures are in the README.
        common modes, inputs, bias current and clock with the supply, and
        none of them prints a gmin, source-stepping or transient-op fallback
        at tt, ss_cold, ss_hot or ff_cold. The op of the AC benches still
-       needs dynamic gmin stepping at tt, ss_cold and ff_cold (listed). A
-       nodeset at the clocked pre-run's end values on ten nodes (outputs,
-       virtual grounds and sense nodes of both integrators) made it converge
-       directly at ss_hot only, so it was left out.
+       needs dynamic gmin stepping at every corner (listed). Newton fails
+       from ngspice's default start as a whole, not at one block: a static
+       nodeset of the exact solution on all 212 nodes converges directly,
+       while leaving out the bias, the comparator latch or ota1's inner
+       nodes alone still converges, and the 64 top-level nodes alone do
+       not. Five attempts on the gain bench, with ota1 extracted, in the
+       fast mode unless said: 2000 iterations for the op (none direct at
+       tt); a static nodeset of all 212 pre-run end values (none direct, and
+       it pushed the pre-run's own first op into gmin stepping); the same
+       without the closure nodes (direct at tt, but again the pre-run's
+       first op took gmin stepping); 51 nodesets set from the pre-run's end
+       at run time by ``alterparam`` and ``reset`` (direct at tt fast and
+       ff_cold slow only, and at ss_cold the gain sweep's restarted points
+       were held near zero output, which broke the range figure); the same
+       with each differential pair set to its common mode (direct at tt
+       only, ss_cold broken the same way). None is in the decks. An earlier
+       nodeset on ten nodes was reported here as converging at ss_hot; the
+       present decks take gmin stepping there too.
      - the run logs; ``signoff/pending`` for the AC benches.
    * - V9
      - The clock generator's timing had been measured with 150 fF lines,
