@@ -149,6 +149,12 @@ through the same post reads 80.2 to 85.2 dB over eight phases).
      - third, -79.8 dBc
      - ``make sine CORNER=ss_hot`` on the circuit of commit fb522e0, ota1
        extracted
+   * - ss_cold
+     - 78.65
+     - -6.02
+     - third, -80.8 dBc
+     - ``make sine CORNER=ss_cold`` on the circuit and decks of commit
+       d5355ce, ota1 extracted (73 CPU-min)
    * - tt
      - 83.0
      - -6.02
@@ -160,7 +166,7 @@ At ss_hot the present circuit gives 78.9 dB, against less than 72 dB for the
 first cut, whose third harmonic dominated the band. The run at tt on the same
 circuit stopped 89.8 µs into its 104 µs with a time step too small, 0.9 ns
 after a CLK rise (doc/failures.rst), so tt has no figure on the present
-circuit, and ss_cold was not run. The single-block runs that would locate the
+circuit. ss_cold gives 78.65 dB, which meets the 76 dB goal there. The single-block runs that would locate the
 first cut's ss_hot harmonic (which integrator, which phase) were not made,
 because the harmonic is now 79.8 dB below the signal. Both gaps are listed in
 ``signoff/pending``.

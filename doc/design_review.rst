@@ -93,8 +93,17 @@ that bounds its worst value. A goal or row that misses is listed in
        the master mirror, 4-cycle RST prefix, step limit on ``.tran``.
      - ``make timing`` measures the CPU time a cycle of the dc deck in each
        mode, recorded in the README with the time of a whole signoff run.
-       Fast mode meets 1.5 CPU-s a cycle and slow mode misses it (1.75),
-       because its step is held to 1 ns for convergence at ss_cold.
+       The issue that drew ota1 set 1.0 CPU-s a cycle in both modes at tt.
+       With ota1 extracted the deck takes 1.13 and 1.18 (``make timing`` on
+       the circuit of fb522e0), against 0.50 with ota1's schematic, because
+       Magic's netlist holds each gate finger as a device. Three attempts,
+       at tt and 0.3 FS with ota1 extracted: without the decision
+       breakpoints, 0.99 in the fast mode, but the slow mode stopped with a
+       time step too small at 42.5 µs; a step guard in their place (an 8 GHz
+       sine on its own capacitor while the comparator regenerates), 22% and
+       31% slower; Sparse 1.3 in place of KLU, 17% slower. A netlist with
+       the fingers merged was faster but not equivalent in the settle bench
+       (doc/failures.rst). Not met (listed).
    * - R8
      - Shorting Ci in RST pulls the OTA inputs to VCM, where the PMOS tail
        starves at ss_cold. Int2 then needs about 12 cycles to recover.

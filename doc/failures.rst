@@ -165,16 +165,55 @@ with ``set ngdebug`` ngspice reports a NaN in the solution, and moving the
 bias sources to the end of the deck moved the name to vrefp. Every one of
 seven such stops was in the slow mode, nearly all within 2.6 ns of a CLK
 rise, and changing the iteration limit, gmin, abstol or vntol left each at
-the same instant, while a change of the step sequence moved it. The device
-that returns the NaN was not found. The deck now integrates with damped
-trapezoidal steps (``xmu=0.4``), which also take a third fewer iterations
-than gear, sets breakpoints every nanosecond of the supply ramp and every
-0.25 ns in the first 2.5 ns of p1, and caps the step at a 25th of the
-period. All 22 dc runs of the sign-off finish with it, which is measured,
-not proven: another corner or seed could still meet a stop. ``make sine
-CORNER=tt`` with the same settings stopped the same way in the fast mode,
-89.8 µs into its 104 µs, 0.9 ns after a CLK rise, while the comparator
-decides, so the stops are not confined to the slow mode.
+the same instant, while a change of the step sequence moved it. The deck now
+integrates with damped trapezoidal steps (``xmu=0.4``), which also take a
+third fewer iterations than gear, sets breakpoints every nanosecond of the
+supply ramp and every 0.25 ns in the first 2.5 ns of p1, and caps the step
+at a 25th of the period. All 22 dc runs of the sign-off finish with it, which
+is measured, not proven: another corner or seed could still meet a stop.
+``make sine CORNER=tt`` with the same settings stopped the same way in the
+fast mode, 89.8 µs into its 104 µs, 0.9 ns after a CLK rise, while the
+comparator decides, so the stops are not confined to the slow mode.
+
+A short run meets the stop. The dc deck at tt in the slow mode (0.3 FS),
+with one decision breakpoint every 0.5 ns in place of the two sources at
+0.25 ns, stops at 50.3009 µs, 0.9 ns after the CLK rise at 50.3 µs, after
+about 5 CPU-min (ota1 extracted). With Sparse 1.3 in place of KLU it
+stops at the same instant after the same 23765 time points, so the linear
+solver is not the cause. After the stop ``show all`` gives a NaN current for
+every device, and every retry fails down to a step of 1e-20 s, so the NaN
+outlives the rejected step and the device that returned it first cannot be
+picked out afterwards. Without any decision breakpoints the run at tt in the
+slow mode (0.3 FS) stops as well, at 42.5006 µs, 0.6 ns after a CLK rise.
+
+At the last accepted point of the run with 0.5 ns breakpoints the comparator
+is regenerating (PC at 1.03 V, OUTP at 1.108 V and OUTN at 1.122 V) and the
+steps are 64 and 76 ps. Its latch regenerates with a time constant of 53 to
+62 ps at tt (comparator alone, 40 µV differential input, 1 ps steps,
+schematic), so these steps sit where the Newton matrix of the latch can come
+close to singular, and PSP has no voltage limiting. Two ways of holding the
+step short through the decision were run on the short deck:
+
+- A breakpoint every 20 ps from 0.5 to 1.5 ns after each CLK rise. The run
+  finishes, at 2.3 times the CPU time.
+- An 8 GHz sine on a capacitor of its own, switched on from each CLK rise
+  until OUTP and OUTN are 0.75 VDD apart, which holds the truncation-error
+  step near 25 ps there. The run stops at the CLK rise at 50.3 µs itself,
+  before the guard turns on and before the comparator is strobed. The same
+  guard written without ``abs()`` stops at the same point.
+
+A short step through the decision is therefore not enough on its own, and
+the cause is still open. The run with 0.5 ns breakpoints and the guarded run
+stop at the same CLK rise although 56 of their first 246 decisions differ,
+so the state of the loop does not explain that either. With RST released one
+period later, both runs reach their end at 52.45 µs without a stop, so the
+instant is not tied to the absolute time. The comparator alone, with an
+ideal strobe and the same solver settings, made 4000 decisions on a ±3 mV
+differential input without a stop. With ota1's schematic in place of its
+extracted netlist, the run without decision breakpoints finishes, but the
+step sequence changes with it, so this does not single out ota1. The next
+step is to save every node of the short run and to evaluate each block alone
+from its state just before 50.3 µs.
 
 Settle measurement: feedthrough counted as sampling error
 ---------------------------------------------------------
