@@ -12,10 +12,10 @@ CROSSING_CORNERS := ss_cold,ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_pas
 CROSSING_BENCHES := gain stab2 startup
 JOBS ?= 1
 
-.PHONY: help check test pytest signoff pending sim sine crossings timing plots results clean layout rules layout_plot
+.PHONY: help check test pytest signoff pending sim sine crossings timing plots results clean layout rules layout_plot linearity
 
 help:
-	@echo "make check        unit tests of the measurement code, the model of the ideal loop and the rule script (under a minute)"
+	@echo "make check        unit tests of the measurement code, the loop models and the rule script (about a minute)"
 	@echo "make test         what CI runs: check, layout, rules, both sign-offs and the pending list (about half an hour on 8 cores)"
 	@echo "make sim          whole modulator at CORNER (tt), SLOW (0) and XIN (0.3): bitstream mean and power (2 to 10 CPU-min)"
 	@echo "make layout       draw ota1 into build/ota1.gds from the sizes in cells/ota1.sp"
@@ -24,6 +24,7 @@ help:
 	@echo "make sine         -6 dBFS sine through the whole modulator at CORNER, outside CI (over an hour)"
 	@echo "make crossings    shortest bench of each block at the crossing corners, outside CI"
 	@echo "make timing       CPU seconds a clock cycle of the dc deck in both modes"
+	@echo "make linearity    DC transfer of the model from PARAMS=FILE, -0.9 to +0.9 FS, outside CI (about 25 CPU-s)"
 	@echo "make plots        redraw doc/plots/settle_tt.png"
 	@echo "make results      copy the last signoff run's table into the README"
 	@echo "make clean        remove build/"
@@ -99,6 +100,11 @@ crossings: layout
 	  done; \
 	done; \
 	exit $$status
+
+# DC transfer of the real-number model in 0.01 FS steps, 65,536 cycles a level, outside CI
+linearity:
+	@[[ -n "$(PARAMS)" ]] || { echo "make linearity needs PARAMS=FILE, a parameter JSON file"; exit 1; }
+	$(PYTHON) -m kemslewmod.model linearity $(PARAMS)
 
 # CPU seconds a clock cycle of the dc deck, one thread
 timing: layout

@@ -3,7 +3,9 @@
 Run from the project root as `python3 -m kemslewmod.plots` after `make layout`. It writes
 doc/plots/settle_tt.png: int1's differential output through the full-scale step of the
 settle bench at typical in fast mode, with the enhancer on and off, on ota1's extracted
-netlist.
+netlist. `python3 -m kemslewmod.plots spectrum FILE` writes doc/plots/spectrum_<corner>.png,
+the real-number model's output spectrum for the -6 dBFS sine of the SNDR measurement, from
+the parameter file FILE.
 """
 
 import subprocess
@@ -16,6 +18,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from . import model, spectrum  # noqa: E402
 from .waveform import column, crossings, read_table  # noqa: E402
 
 CONFIG = "signoff/kemslewmod.toml"
@@ -34,7 +37,42 @@ def settle_run(sre):
     return read_table(found[0])
 
 
-def main():
+def spectrum_figure(bits, path, title, signal_bin=model.SNDR_BIN, band=model.BAND, rate=model.RATE):
+    figures = spectrum.bitstream(bits, signal_bin, band, rate, window="blackman_harris")
+    power = spectrum.power_spectrum(np.asarray(bits, dtype=float), "blackman_harris")
+    frequency = np.arange(power.size) * rate / len(bits)
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    axes.semilogx(frequency[1:], 10 * np.log10(np.maximum(power[1:], 1e-20)), linewidth=0.5)
+    axes.axvline(band, color="gray", linewidth=0.8)
+    axes.text(band * 1.1, -20, "156 kHz", color="gray")
+    axes.set_xlim(frequency[1], rate / 2)
+    axes.set_ylim(-180, 0)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("power a bin (dBFS)")
+    axes.set_title(f"{title}\nSNDR {figures['sndr_db']:.1f} dB, signal {figures['signal_dbfs']:.2f} dBFS,"
+                   f" 7-term Blackman-Harris, {len(bits)} points", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    return figures
+
+
+def spectrum_plot(parameter_file):
+    data = model.read_parameter_file(parameter_file)
+    bits = model.sine_bits(data["parameters"])
+    OUT.mkdir(parents=True, exist_ok=True)
+    corner = data.get("corner", "unknown")
+    title = f"model, -6 dBFS sine at {corner}, fast mode ({data.get('source', 'source not given')})"
+    return spectrum_figure(bits, OUT / f"spectrum_{corner}.png", title)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["spectrum"]:
+        if len(argv) != 2:
+            raise SystemExit("usage: python3 -m kemslewmod.plots spectrum PARAMETER_FILE")
+        spectrum_plot(argv[1])
+        return 0
     OUT.mkdir(parents=True, exist_ok=True)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for sre, style in ((1, "-"), (0, "--")):

@@ -123,3 +123,88 @@ def test_sine_off_its_bin_fails():
         spectrum.analyse(sine(bin_number=9) + noise, BIN, BAND, RATE)
     with pytest.raises(MeasurementError):
         spectrum.analyse(noise, BIN, BAND, RATE)
+
+
+# 7-term Blackman-Harris on 65,536 points, as the model's SNDR uses it
+
+LONG = 65536
+LONG_BIN = 53
+WINDOW = "blackman_harris"
+
+
+def long_sine(amplitude=0.5, bin_number=LONG_BIN, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * bin_number * np.arange(LONG) / LONG + phase)
+
+
+def long_sndr(samples):
+    return spectrum.analyse(samples, LONG_BIN, BAND, RATE, window=WINDOW)
+
+
+def test_blackman_harris_keeps_a_sine_in_thirteen_bins():
+    power = spectrum.power_spectrum(long_sine(), WINDOW)
+    main = power[LONG_BIN - 6:LONG_BIN + 7]
+    assert np.sum(main) == pytest.approx(0.125, rel=1e-9)
+    # the ideal loop puts about -116 dBFS into each in-band bin, far above this leakage
+    assert np.sum(power) - np.sum(main) < 1e-20
+
+
+def test_blackman_harris_sine_with_known_noise():
+    ratios = []
+    for seed in range(8):
+        noise = np.random.default_rng(seed).normal(0.0, 1e-4, LONG)
+        ratios.append(10 ** (-long_sndr(long_sine() + noise)["sndr_db"] / 10))
+    assert -10 * math.log10(np.mean(ratios)) == pytest.approx(expected_sndr(0.5, 1e-4), abs=0.3)
+
+
+def test_blackman_harris_shaped_noise():
+    # second-order shaped white noise, made periodic in the record, against its integral over the band
+    sigma = 0.3
+    frequency = np.linspace(0, BAND, 200001)
+    in_band = sigma ** 2 * np.trapezoid((2 * np.sin(np.pi * frequency / RATE)) ** 4, frequency) * 2 / RATE
+    ratios = []
+    for seed in range(4):
+        white = np.random.default_rng(seed).normal(0.0, sigma, LONG)
+        samples = long_sine() + white - 2 * np.roll(white, 1) + np.roll(white, 2)
+        ratios.append(10 ** (-long_sndr(samples / np.max(np.abs(samples)))["sndr_db"] / 10))
+    assert -10 * math.log10(np.mean(ratios)) == pytest.approx(10 * math.log10(0.125 / in_band), abs=0.5)
+
+
+def test_blackman_harris_counts_a_harmonic_in_band():
+    n = np.arange(LONG)
+    third = 0.5e-4 * np.sin(2 * np.pi * 3 * LONG_BIN * n / LONG)
+    noise = np.random.default_rng(5).normal(0, 1e-7, LONG)
+    figures = long_sndr(long_sine() + third + noise)
+    assert figures["harmonic_order"] == 3
+    assert figures["harmonic_dbc"] == pytest.approx(-80.0, abs=0.01)
+    assert figures["sndr_db"] == pytest.approx(80.0, abs=0.05)
+
+
+def test_blackman_harris_catches_half_the_amplitude():
+    noise = np.random.default_rng(3).normal(0, 1e-4, LONG)
+    full = long_sndr(long_sine(0.5) + noise)
+    half = long_sndr(long_sine(0.25) + noise)
+    assert full["signal_dbfs"] - half["signal_dbfs"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+    assert full["sndr_db"] - half["sndr_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+
+
+def test_blackman_harris_ideal_loop():
+    x = 0.5 * np.sin(2 * np.pi * LONG_BIN * np.arange(LONG + 1024) / LONG)
+    decisions, _ = loop.run(x, x.size)
+    figures = spectrum.bitstream(decisions[1024:].astype(int), LONG_BIN, BAND, RATE, window=WINDOW)
+    assert figures["signal_dbfs"] == pytest.approx(-6.02, abs=0.01)
+    assert figures["sndr_db"] == pytest.approx(85.76, abs=0.01)
+
+
+def test_blackman_harris_garbled_stream_fails():
+    x = 0.5 * np.sin(2 * np.pi * LONG_BIN * np.arange(LONG) / LONG)
+    bits = loop.run(x, LONG)[0].astype(int)
+    bits[1000] = 0
+    with pytest.raises(MeasurementError):
+        spectrum.bitstream(bits, LONG_BIN, BAND, RATE, window=WINDOW)
+    # a sine too close to DC or to the band edge for its thirteen bins
+    with pytest.raises(MeasurementError):
+        spectrum.analyse(long_sine(bin_number=13), 13, BAND, RATE, window=WINDOW)
+    with pytest.raises(MeasurementError):
+        spectrum.analyse(long_sine(bin_number=251), 251, BAND, RATE, window=WINDOW)
+    with pytest.raises(MeasurementError):
+        spectrum.analyse(long_sine(), LONG_BIN, BAND, RATE, window="flat")
