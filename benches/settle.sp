@@ -94,7 +94,9 @@ RRS rs rst 1k
 
 xbias vdd 0 iref slow ib1 ibs ib2 bias
 xclock vdd 0 clk d rst p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb pc rs rsb clkgen
-xint1 vdd 0 vinp vinn vrefp vrefn vcm vcmi ib1 ibs sre_en p1 p1b p1d p1db p2 p2b p2d p2db
+* int1's own supply, for the energy of a transfer
+VDD1 vdd vdd1 dc 0
+xint1 vdd1 0 vinp vinn vrefp vrefn vcm vcmi ib1 ibs sre_en p1 p1b p1d p1db p2 p2b p2d p2db
 + dp dpb dn dnb rs rsb o1p o1n int1
 
 * next stage, with the comparator on int2
@@ -109,7 +111,7 @@ VTF tfall 0 {step3}
 VTE tlast 0 {step3 + stretch - 1n}
 
 .save v(tfall) v(tlast) v(clk) v(p1) v(p1d) v(p2) v(p2d) v(dp) v(dn) v(o1p) v(o1n) v(vcmi) v(vinp) v(vinn) v(xint1.tp) v(xint1.bp) v(xint1.tn) v(xint1.bn)
-.save v.xint1.vsrp#branch v.xint1.vsrn#branch v.xint1.vskp#branch v.xint1.vskn#branch
+.save v.xint1.vsrp#branch v.xint1.vsrn#branch v.xint1.vskp#branch v.xint1.vskn#branch vdd1#branch
 .tran 0.1n {tend} 0 {period / 100}
 .control
 set wr_singlescale
@@ -121,7 +123,8 @@ let isrc = v.xint1.vsrp#branch + v.xint1.vsrn#branch
 let isnk = v.xint1.vskp#branch + v.xint1.vskn#branch
 let sp_err = (v(xint1.tp) - v(xint1.bp)) - (v(vcmi) - v(vinp))
 let sn_err = (v(xint1.tn) - v(xint1.bn)) - (v(vcmi) - v(vinn))
-wrdata settle.dat v(clk) od cm isrc isnk sp_err sn_err v(p1) v(p1d) v(p2) v(p2d) v(dp) v(dn)
+let isup = vdd1#branch
+wrdata settle.dat v(clk) od cm isrc isnk sp_err sn_err v(p1) v(p1d) v(p2) v(p2d) v(dp) v(dn) isup
 
 * own cross-check of the last step's settling time
 let tfall = v(tfall)[0]

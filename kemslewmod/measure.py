@@ -50,6 +50,24 @@ def average_power(t, supply_current, vdd, start, end):
     return vdd * float(np.trapezoid(currents, times)) / (end - start)
 
 
+def supply_energy(t, supply_current, vdd, start, end):
+    """Energy drawn from VDD over [start, end]."""
+    return average_power(t, supply_current, vdd, start, end) * (end - start)
+
+
+def load_energy(cs, cf, cl, step_in, vdd):
+    """E_L of one transfer, Eq. 8 to 12 of the reference paper's Section 3, with the OTA input capacitance left out.
+
+    step_in is the differential input step at the sampling capacitor (delta V_S).
+    """
+    if min(cs, cf, cl) <= 0 or not step_in or vdd <= 0:
+        raise MeasurementError("load energy needs positive capacitors, a step and a supply")
+    load = cl + cf * cs / (cs + cf)
+    initial = cs * (cf + cl) / (cs * (cf + cl) + cf * cl) * abs(step_in)
+    final = cs / cf * abs(step_in)
+    return 0.5 * load * (initial + final) * vdd
+
+
 # settling
 
 def band_error(t, v, start, end, band):

@@ -27,6 +27,10 @@ PHASE_SEARCH = 5e-9
 SAMPLING_START = 3
 OP_LIMIT = 0.02
 PRERUN_DRIFT = 1e-3
+# int1 in p2 for the energy figure: Cs, Ci and the CMFB sense capacitor as the load, a side
+INT1_CS = 500e-15
+INT1_CI = 1e-12
+INT1_CL = 125e-15
 SINE_SETTLING = 64
 SINE_CYCLES = 4096
 SINE_BIN = 5
@@ -188,6 +192,12 @@ def settle(directory):
         "sample_err_mv": abs(measure.worst_at(t, (column(table, "sp_err"), column(table, "sn_err")),
                                               sampled)) * 1e3,
     })
+
+    # supply energy of the full-scale transfer, from its start to the end of its settling
+    settled = start + figures["t_settle_ns"] * 1e-9
+    supply = measure.supply_energy(t, column(table, "isup"), vdd, start, settled)
+    load = measure.load_energy(INT1_CS, INT1_CI, INT1_CL, figures["step_v"] * INT1_CI / INT1_CS, vdd)
+    figures.update({"esup_pj": supply * 1e12, "el_pj": load * 1e12, "esup_el": supply / load})
     return figures
 
 

@@ -397,3 +397,27 @@ def test_read_row_missing_garbled_or_long_fails(tmp_path):
         path.write_text(text)
         with pytest.raises(MeasurementError):
             read_row(path, "dev")
+
+
+# transfer energy
+
+def test_supply_energy_of_a_constant_current():
+    t = np.linspace(0, 10e-9, 101)
+    current = np.full_like(t, 300e-6)
+    assert measure.supply_energy(t, current, 1.2, 2e-9, 7e-9) == pytest.approx(1.2 * 300e-6 * 5e-9)
+    assert measure.supply_energy(t, 2 * current, 1.2, 2e-9, 7e-9) == pytest.approx(2 * 1.2 * 300e-6 * 5e-9)
+    with pytest.raises(MeasurementError):
+        measure.supply_energy(t, current, 1.2, 7e-9, 2e-9)
+
+
+def test_load_energy_follows_the_capacitor_network():
+    # without a load capacitor the output first jumps by the whole input step
+    assert measure.load_energy(1e-12, 1e-12, 1e-30, 1.0, 1.0) == pytest.approx(0.5 * 0.5e-12 * 2.0)
+    energy = measure.load_energy(500e-15, 1e-12, 125e-15, 1.2, 1.2)
+    assert energy == pytest.approx(0.5 * (125e-15 + 1e-12 / 3) * (1.2 * 562.5 / 687.5 + 0.6) * 1.2)
+    assert measure.load_energy(500e-15, 1e-12, 125e-15, -1.2, 1.2) == pytest.approx(energy)
+    assert measure.load_energy(500e-15, 1e-12, 125e-15, 2.4, 1.2) == pytest.approx(2 * energy)
+    with pytest.raises(MeasurementError):
+        measure.load_energy(500e-15, 0.0, 125e-15, 1.2, 1.2)
+    with pytest.raises(MeasurementError):
+        measure.load_energy(500e-15, 1e-12, 125e-15, 0.0, 1.2)

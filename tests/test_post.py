@@ -35,9 +35,10 @@ def settle_record(tau=1e-9, kick=5e-3, sink=600e-6, source=550e-6, sample_error=
     sp_err[(t > 120e-9) & (t < 130e-9)] = sample_error[0]
     sn_err[(t > 120e-9) & (t < 130e-9)] = sample_error[1]
     names = ["time", "v(clk)", "od", "cm", "isrc", "isnk", "sp_err", "sn_err",
-             "v(p1)", "v(p1d)", "v(p2)", "v(p2d)", "v(dp)", "v(dn)"]
+             "v(p1)", "v(p1d)", "v(p2)", "v(p2d)", "v(dp)", "v(dn)", "isup"]
     phases = phase_lines(t, clock, [0.6], [start], DELAYS)
-    return names, [t, clock, od, cm, source * pulse, sink * pulse, sp_err, sn_err] + phases
+    isup = np.full_like(t, 400e-6)
+    return names, [t, clock, od, cm, source * pulse, sink * pulse, sp_err, sn_err] + phases + [isup]
 
 
 def test_settle_figures(tmp_path, corner):
@@ -51,6 +52,11 @@ def test_settle_figures(tmp_path, corner):
     assert figures["isnk_peak_ua"] == pytest.approx(600)
     assert figures["p1_recovery_ns"] == pytest.approx(math.log(5e-3 / 0.6e-3), rel=5e-3)
     assert figures["sample_err_mv"] == pytest.approx(0.04)
+    # 400 uA for ln(1000) ns at 1.2 V, against Eq. 12 for a 1.2 V differential input step
+    assert figures["esup_pj"] == pytest.approx(1.2 * 400e-6 * math.log(1000) * 1e-9 * 1e12, rel=3e-3)
+    load = 0.5 * (125e-15 + 1e-12 * 500e-15 / 1.5e-12) * (1.2 * 562.5 / 687.5 + 0.6) * 1.2
+    assert figures["el_pj"] == pytest.approx(load * 1e12, rel=2e-3)
+    assert figures["esup_el"] == pytest.approx(figures["esup_pj"] / figures["el_pj"])
 
 
 def test_settle_catches_a_slower_step_and_swapped_halves(tmp_path, corner):

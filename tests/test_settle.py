@@ -52,8 +52,8 @@ def record(steps, cycles=9, recovery_kick=5e-3, delays=None):
     zeros = np.zeros_like(t)
     phases = phase_lines(t, clock, [size for size, *_ in steps], starts, delays or DELAYS)
     names = ["time", "v(clk)", "od", "cm", "isrc", "isnk", "sp_err", "sn_err",
-             "v(p1)", "v(p1d)", "v(p2)", "v(p2d)", "v(dp)", "v(dn)"]
-    return names, [t, clock, od, cm, isrc, isnk, zeros, zeros.copy()] + phases
+             "v(p1)", "v(p1d)", "v(p2)", "v(p2d)", "v(dp)", "v(dn)", "isup"]
+    return names, [t, clock, od, cm, isrc, isnk, zeros, zeros.copy()] + phases + [np.full_like(t, 400e-6)]
 
 
 # delays after the CLK edges, on the 0.25 ns grid: P1 and P2 early lines, bottom-plate lines after them
