@@ -1,0 +1,344 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kemslewmod import params, spice
+from kemslewmod.waveform import MeasurementError, read_table
+from conftest import write_table
+
+CASES = Path(__file__).parent / "cases" / "params"
+ROOT = Path(__file__).parent.parent
+VDD = 1.2
+
+
+def first_order(step, tau, slew, start=1e-9, stop=30e-9, points=6000):
+    """A first-order step from 0 to step, slewing at a constant slope until the error is
+    slew * tau, then an exponential with the same slope."""
+    t = np.linspace(0, stop, points)
+    elapsed = np.clip(t - start, 0, None)
+    sign = math.copysign(1, step)
+    if slew * tau >= abs(step):
+        return t, step * (1 - np.exp(-elapsed / tau))
+    knee = (abs(step) - slew * tau) / slew
+    v = np.where(elapsed < knee, sign * slew * elapsed,
+                 step - sign * slew * tau * np.exp(-(elapsed - knee) / tau))
+    return t, v
+
+
+# settling
+
+BAND = params.SETTLE_BAND
+
+
+@pytest.mark.parametrize("step", [0.1, -0.1])
+def test_linear_first_order_step_gives_back_its_time_constant(step):
+    t, v = first_order(step, tau=1.2e-9, slew=1e12)
+    assert params.settling_constant(t, v, 1e-9, 30e-9, step) == pytest.approx(1.2e-9, rel=0.005)
+
+
+def test_time_constant_twice_as_long_is_seen():
+    t, v = first_order(0.1, tau=2.4e-9, slew=1e12)
+    assert params.settling_constant(t, v, 1e-9, 30e-9, 0.1) == pytest.approx(2.4e-9, rel=0.005)
+
+
+@pytest.mark.parametrize("step", [0.6, -0.4])
+def test_slewing_first_order_step_gives_back_its_slew_rate_and_constant(step):
+    tau, slew = 0.4e-9, 0.25e9
+    t, v = first_order(step, tau=tau, slew=slew)
+    assert params.slew_rate(t, v, 1e-9, 30e-9, step) == pytest.approx(slew, rel=0.005)
+    # slewing until the error is slew * tau, then the exponential into the band
+    knee = (abs(step) - slew * tau) / slew
+    expected = (knee + tau * math.log(slew * tau / BAND)) / math.log(abs(step) / BAND)
+    assert params.settling_constant(t, v, 1e-9, 30e-9, step) == pytest.approx(expected, rel=0.005)
+
+
+def test_overshooting_step_takes_as_long_as_its_last_exit_from_the_band():
+    t = np.linspace(0, 30e-9, 30001)
+    v = 0.1 - 0.1 * np.exp(-t / 1e-9) * np.cos(2 * np.pi * t / 8e-9)
+    exits = t[np.abs(v - 0.1) > BAND]
+    constant = params.settling_constant(t, v, 0, 30e-9, 0.1)
+    assert constant == pytest.approx(exits[-1] / math.log(0.1 / BAND), rel=0.001)
+    assert params.overshoot(t, v, 0, 30e-9, 0.1) > 0
+
+
+def test_step_inside_the_band_fails():
+    t = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(MeasurementError):
+        params.settling_constant(t, 0.3 - 1e-4 * np.exp(-t / 1e-9), 0, 10e-9, 0.3)
+
+
+def test_step_still_outside_the_band_at_the_end_fails():
+    t = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(MeasurementError):
+        params.settling_constant(t, 0.3 - 0.1 * np.exp(-t / 5e-9), 0, 10e-9, 0.3)
+
+
+def test_step_that_stops_short_fails_the_slew_rate():
+    t = np.linspace(0, 10e-9, 1000)
+    v = np.minimum(t * 0.01e9, 0.02)
+    with pytest.raises(MeasurementError):
+        params.slew_rate(t, v, 0, 10e-9, 0.6)
+
+
+@pytest.mark.parametrize("size, name", [(0.598, "0p6"), (-0.401, "m0p4"), (0.1, "0p1")])
+def test_step_names(size, name):
+    assert params.step_name(size) == name
+
+
+def test_step_off_the_grid_fails():
+    with pytest.raises(MeasurementError):
+        params.step_name(0.15)
+
+
+def test_sequences_stay_in_range_and_hold_every_step():
+    level = 0.0
+    names = {True: set(), False: set()}
+    # the last cycle only closes the record
+    for cycle in params.schedule(25e-9)[params.RESET_CYCLES:-1]:
+        step = 0.5 * (cycle.vin - params.FULL_SCALE * cycle.decision)
+        level += step
+        assert abs(level) <= 0.3 + 1e-9
+        if cycle.stretched:
+            assert params.step_name(step) not in names[cycle.enhanced]
+            names[cycle.enhanced].add(params.step_name(step))
+    assert names[True] == {"0p6", "m0p6", "0p4", "m0p4", "0p2", "m0p2", "0p1", "m0p1"}
+    assert names[False] == {"0p6", "m0p1"}
+
+
+# worst of several
+
+@pytest.mark.parametrize("values", [(1.0, 2.0), (2.0, 1.0)])
+def test_worst_in_either_order(values):
+    assert params.worst(values, max) == 2.0
+    assert params.worst(values, min) == 1.0
+
+
+def test_worst_of_nothing_or_nan_fails():
+    with pytest.raises(MeasurementError):
+        params.worst([], max)
+    with pytest.raises(MeasurementError):
+        params.worst([1.0, float("nan")], max)
+
+
+# open-loop output current
+
+def open_table(path, positive=150e-6, negative=150e-6, gm=1.5e-3, source=500e-6, sink=450e-6):
+    vid = np.linspace(-0.9, 0.9, 721)
+    iod = np.where(vid >= 0, positive * np.tanh(gm * vid / positive), negative * np.tanh(gm * vid / negative))
+    bend = lambda x, limit, knee: limit * np.clip(np.abs(x) - knee, 0, None) ** 2 / (
+        (np.abs(x) - knee) ** 2 + 0.01 ** 2 + 1e-30)
+    isrc = bend(vid, source, 0.08)
+    isnk = bend(vid, sink, np.where(vid > 0, 0.07, 0.09))
+    write_table(path, ["v-sweep", "iod1", "isrc", "isnk"], [vid, iod, isrc, isnk])
+    return read_table(path)
+
+
+def test_open_loop_gives_gm_and_current_limit(tmp_path):
+    table = open_table(tmp_path / "open.dat")
+    gm, iomax, vdmax = params.open_loop(table, "iod1")
+    assert gm == pytest.approx(1.5e-3, rel=0.001)
+    assert iomax == pytest.approx(150e-6, rel=0.001)
+    assert vdmax == pytest.approx(0.1, rel=0.002)
+
+
+@pytest.mark.parametrize("positive, negative", [(120e-6, 150e-6), (150e-6, 120e-6)])
+def test_open_loop_takes_the_weaker_polarity(tmp_path, positive, negative):
+    table = open_table(tmp_path / "open.dat", positive=positive, negative=negative)
+    assert params.open_loop(table, "iod1")[1] == pytest.approx(120e-6, rel=0.001)
+
+
+def test_open_loop_with_a_swapped_sign_fails(tmp_path):
+    table = open_table(tmp_path / "open.dat")
+    table["iod1"] = -table["iod1"]
+    with pytest.raises(MeasurementError):
+        params.open_loop(table, "iod1")
+
+
+def test_threshold_is_the_latest_half_and_polarity(tmp_path):
+    table = open_table(tmp_path / "open.dat")
+    found = params.threshold(table)
+    assert 0.09 < found < 0.1
+
+
+def test_threshold_of_a_half_that_never_conducts_fails(tmp_path):
+    table = open_table(tmp_path / "open.dat", sink=1e-9)
+    with pytest.raises(MeasurementError):
+        params.threshold(table)
+
+
+# gain curve
+
+def gain_table(path, a0_db=53.0, swing=0.6, shift=0.0):
+    gain = 10 ** (a0_db / 20)
+    vid = np.linspace(-3, 3, 4001) * swing / gain
+    od = swing * np.tanh(gain * vid / swing)
+    side = od / 2 + shift * np.abs(od)
+    write_table(path, ["v-sweep", "od", "vid", "side"], [vid, od, vid + 1e-4, side])
+    return read_table(path)
+
+
+def test_tanh_gain_curve_gives_gain_range_and_offset(tmp_path):
+    a0, offset, curve, out_range = params.gain_curve(gain_table(tmp_path / "gain.dat"), [-0.4, 0.0, 0.4])
+    assert a0 == pytest.approx(53.0, abs=0.01)
+    assert offset == pytest.approx(1e-4, rel=1e-6)
+    # 6 dB down where sech^2 = 1/2, so at od = swing / sqrt(2), half of it a side
+    assert out_range == pytest.approx(0.6 / math.sqrt(2) / 2, rel=0.01)
+    expected = 53.0 + 20 * math.log10(1 - (0.4 / 0.6) ** 2)
+    assert curve[0] == pytest.approx([-0.4, expected], abs=0.02)
+    assert curve[2] == pytest.approx([0.4, expected], abs=0.02)
+
+
+@pytest.mark.parametrize("shift", [0.05, -0.05])
+def test_output_range_takes_the_narrower_side(tmp_path, shift):
+    _, _, _, out_range = params.gain_curve(gain_table(tmp_path / "gain.dat", shift=shift), [0.0])
+    knee = 0.6 / math.sqrt(2)
+    assert out_range == pytest.approx(knee * (0.5 - abs(shift)), rel=0.01)
+
+
+def test_gain_curve_with_an_inverted_output_fails(tmp_path):
+    table = gain_table(tmp_path / "gain.dat")
+    table["od"] = -table["od"]
+    with pytest.raises(MeasurementError):
+        params.gain_curve(table, [0.0])
+
+
+# clock phases, sampling errors and comparator
+
+def clocked_record(path, sequence, decide=None, swap=False, p2_edge=True):
+    """CLK, the phases and the test comparator of a schedule, on a 10 ps grid."""
+    period = 25e-9
+    cycles = params.schedule(period, sequence, [])
+    t = np.arange(0, cycles[-1].end + 2e-9, 10e-12)
+    columns = {name: np.zeros_like(t) for name in
+               ("v(clk)", "v(p1)", "v(p1d)", "v(p2)", "v(dp)", "v(dn)", "v(pc)", "v(tq)", "v(tqb)",
+                "v(cin)", "sp_err", "sn_err")}
+    for number, cycle in enumerate(cycles):
+        high = (t >= cycle.rise) & (t < cycle.fall)
+        low = (t >= cycle.fall + 0.5e-9) & (t < cycle.end - 0.2e-9)
+        columns["v(clk)"][high] = VDD
+        columns["v(p1)"][(t >= cycle.rise + 0.3e-9) & (t < cycle.fall + 0.3e-9)] = VDD
+        columns["v(p1d)"][(t >= cycle.rise + 0.5e-9) & (t < cycle.fall + 0.6e-9)] = VDD
+        # PC rises on an exact ramp, because the decision times are timed from it
+        up = np.clip((t - cycle.rise - 0.3e-9) / 50e-12 + 0.5, 0, 1)
+        inside = (t >= cycle.rise) & (t < cycle.fall + 0.3e-9)
+        columns["v(pc)"][inside] = VDD * up[inside]
+        if p2_edge:
+            columns["v(p2)"][low] = VDD
+        line = "v(dp)" if cycle.decision > 0 else "v(dn)"
+        columns[line][(t >= cycle.fall + 0.6e-9) & (t < cycle.end - 0.1e-9)] = VDD
+        value = params.COMPARATOR_INPUTS[(number - 1) % len(params.COMPARATOR_INPUTS)]
+        columns["v(cin)"][t >= cycle.rise - 0.5 * (cycle.rise - cycles[number - 1].fall)] = value
+        columns["sp_err"][t >= cycle.rise] = 1e-6 * cycle.vin + 2e-6
+        columns["sn_err"][t >= cycle.rise] = -1e-6 * cycle.vin + 2e-6 * cycles[number - 1].decision
+        if decide:
+            sign = (1 if value > 0 else -1) * (-1 if swap else 1)
+            when = cycle.rise + 0.3e-9 + decide(value)
+            rising, falling = ("v(tq)", "v(tqb)") if sign > 0 else ("v(tqb)", "v(tq)")
+            ramp = np.clip((t - when) / 50e-12 + 0.5, 0, 1)
+            after = t >= when - 25e-12
+            columns[rising][after] = VDD * ramp[after]
+            columns[falling][after] = VDD * (1 - ramp[after])
+    # soften every edge a little, so that crossings are interpolated
+    kernel = np.ones(5) / 5
+    for name in ("v(clk)", "v(p1)", "v(p1d)", "v(p2)", "v(dp)", "v(dn)"):
+        columns[name] = np.convolve(columns[name], kernel, mode="same")
+    write_table(path, ["time"] + list(columns), [t] + list(columns.values()))
+    return read_table(path), cycles
+
+
+SEQUENCE = [(0.0, 1, False), (0.6, -1, True), (-0.6, 1, False), (0.3, 1, False), (0.3, -1, False),
+            (0.0, 1, False), (0.0, 1, False), (0.0, 1, False), (0.0, 1, False)]
+
+
+def test_phase_windows_give_transfer_and_sampling_times(tmp_path):
+    table, cycles = clocked_record(tmp_path / "step.dat", SEQUENCE)
+    windows = params.phase_windows(table, cycles, VDD)
+    normal = [w["end"] - w["start"] for w in windows if not cycles[w["cycle"]].stretched]
+    # transfer from the reference line at fall + 0.6 ns to P2 opening at the next rise - 0.2 ns
+    assert min(normal) == pytest.approx(12.5e-9 - 0.8e-9, abs=0.03e-9)
+    assert min(w["sample"] for w in windows) == pytest.approx(12.5e-9 - 0.2e-9, abs=0.03e-9)
+
+
+def test_missing_p2_edge_fails(tmp_path):
+    table, cycles = clocked_record(tmp_path / "step.dat", SEQUENCE, p2_edge=False)
+    with pytest.raises(MeasurementError):
+        params.phase_windows(table, cycles, VDD)
+
+
+def test_sampling_errors_are_differential_and_grouped(tmp_path):
+    table, cycles = clocked_record(tmp_path / "step.dat", SEQUENCE)
+    x, d, error = params.sampling_errors(table, cycles)
+    groups = dict(zip(zip(x, d), error))
+    # -(sp - sn) = -(2 uV/V vin + 2 uV - 2 uV D_before)
+    assert groups[(1.0, 1)] == pytest.approx(-1.2e-6, abs=1e-12)
+    assert groups[(-1.0, -1)] == pytest.approx(-2.8e-6, abs=1e-12)
+    assert groups[(0.5, 1)] == pytest.approx(-0.6e-6, abs=1e-12)
+    assert len(x) == len(set(zip(x, d)))
+
+
+def regenerating(tau, offset, base=0.2e-9):
+    return lambda value: base + tau * math.log(1e-3 / abs(value - offset))
+
+
+@pytest.mark.parametrize("offset", [5e-6, -5e-6])
+def test_comparator_gives_back_its_offset_and_constant(tmp_path, offset):
+    sequence = [(0.0, 1, False)] * 10
+    table, cycles = clocked_record(tmp_path / "step.dat", sequence, decide=regenerating(40e-12, offset))
+    found = params.comparator(table, cycles, VDD)
+    assert found["comp_tau_ns"] == pytest.approx(0.040, rel=0.05)
+    assert found["comp_offset_mv"] == pytest.approx(offset * 1e3, rel=0.1)
+    assert found["comp_min_input_mv"] < 1e-6
+
+
+def test_comparator_deciding_against_its_input_fails(tmp_path):
+    sequence = [(0.0, 1, False)] * 10
+    table, cycles = clocked_record(tmp_path / "step.dat", sequence, decide=regenerating(40e-12, 0.0),
+                                   swap=True)
+    with pytest.raises(MeasurementError):
+        params.comparator(table, cycles, VDD)
+
+
+# capacitors
+
+def test_assembly_units_and_wire_loads():
+    units, loads = params.assembly_capacitors(ROOT / "assembly" / "int1.sp")
+    assert params.count(units, ("TP", "BP"), "int1.sp") == 4
+    assert params.count(units, ("GP", "O1P"), "int1.sp") == 8
+    assert loads["O1P"] == pytest.approx(85e-15)
+    units, _ = params.assembly_capacitors(ROOT / "assembly" / "int2.sp")
+    assert params.count(units, ("VGP", "O2P"), "int2.sp") == 4
+
+
+def test_missing_capacitor_pair_fails():
+    units, _ = params.assembly_capacitors(ROOT / "assembly" / "int1.sp")
+    with pytest.raises(MeasurementError):
+        params.count(units, ("BP", "TP"), "int1.sp")
+
+
+# simulator output
+
+def test_log_with_an_error_line_fails():
+    with pytest.raises(MeasurementError, match="Error"):
+        spice.figures_of((CASES / "loop_cut.log").read_text(), "loop.sp")
+
+
+def test_log_without_figures_fails():
+    with pytest.raises(MeasurementError, match="no figure"):
+        spice.figures_of((CASES / "open_empty.log").read_text(), "open.sp")
+
+
+def test_garbled_figures_fail():
+    figures = spice.figures_of((CASES / "open_garbled.log").read_text(), "open.sp")
+    assert spice.number(figures, "cin1_f", "open.sp") == pytest.approx(3.90266e-13)
+    for name in ("cin2_f", "cunit_f", "cout1_f"):
+        with pytest.raises(MeasurementError):
+            spice.number(figures, name, "open.sp")
+
+
+def test_truncated_table_fails(tmp_path):
+    path = tmp_path / "step.dat"
+    path.write_text("time od\n0 0.1\n1e-9 0.2\n2e-9\n")
+    with pytest.raises(MeasurementError):
+        read_table(path)
