@@ -66,12 +66,62 @@ def spectrum_plot(parameter_file):
     return spectrum_figure(bits, OUT / f"spectrum_{corner}.png", title)
 
 
+def gain_plot(parameter_files):
+    """int1's incremental gain against its differential output level, one curve a parameter file."""
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for path in parameter_files:
+        data = model.read_parameter_file(path)
+        curve = np.array(data["parameters"]["int1_gain"]["value"], dtype=float)
+        axes.plot(curve[:, 0], curve[:, 1], marker=".", label=data.get("corner", path))
+    axes.axhline(50, color="gray", linewidth=0.8)
+    axes.set_xlabel("O1P - O1N (V)")
+    axes.set_ylabel("incremental gain (dB)")
+    axes.set_title("ota1 in int1's integrating phase, fast mode (block runs, ota1 extracted)", fontsize=9)
+    axes.legend()
+    figure.tight_layout()
+    OUT.mkdir(parents=True, exist_ok=True)
+    figure.savefig(OUT / "gain_curve.png", dpi=80)
+    plt.close(figure)
+
+
+def startup_plot(data_file):
+    """Both integrators' output common modes from the supply ramp, from a startup bench run."""
+    table = read_table(Path(data_file))
+    t = column(table, "time")
+    vcm = column(table, "v(vcm)")
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for name, label in (("cm1", "int1"), ("cm2", "int2")):
+        axes.plot(t * 1e6, (column(table, name) - vcm) * 1e3, linewidth=0.6, label=label)
+    for band in (-30, 30):
+        axes.axhline(band, color="gray", linewidth=0.8)
+    axes.set_ylim(-150, 150)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("output common mode - VCM (mV)")
+    axes.set_title(f"start-up from the supply ramp, {Path(data_file).parent.name} (startup bench, ota1 extracted)",
+                   fontsize=9)
+    axes.legend()
+    figure.tight_layout()
+    OUT.mkdir(parents=True, exist_ok=True)
+    figure.savefig(OUT / "startup_cm.png", dpi=80)
+    plt.close(figure)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["spectrum"]:
         if len(argv) != 2:
             raise SystemExit("usage: python3 -m kemslewmod.plots spectrum PARAMETER_FILE")
         spectrum_plot(argv[1])
+        return 0
+    if argv[:1] == ["gain"]:
+        if len(argv) < 2:
+            raise SystemExit("usage: python3 -m kemslewmod.plots gain PARAMETER_FILE...")
+        gain_plot(argv[1:])
+        return 0
+    if argv[:1] == ["startup"]:
+        if len(argv) != 2:
+            raise SystemExit("usage: python3 -m kemslewmod.plots startup STARTUP_DAT")
+        startup_plot(argv[1])
         return 0
     OUT.mkdir(parents=True, exist_ok=True)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)

@@ -89,3 +89,20 @@ def test_garbled_table_fails(tmp_path):
     config, run = write_run(tmp_path, TABLE.replace("| met |", ""))
     with pytest.raises(results.ResultsError):
         results.build(config, run, "abc1234")
+
+
+def test_datasheet_table_matches_the_readme_rows(tmp_path):
+    config, run = write_run(tmp_path)
+    block = results.build_rst(config, run, "abc1234")
+    assert block.startswith(results.RST_BEGIN) and block.endswith(results.RST_END)
+    assert "   * - gain\n     - at least 50\n     - 53.2 (slow=0)\n     - 50.2\n" in block
+    assert "``signoff run" in block and "commit abc1234" in block
+
+
+def test_command_benches_need_a_description(tmp_path):
+    config, run = write_run(tmp_path)
+    config.write_text(config.read_text() + '\n[[bench]]\nname = "sndr"\ncommand = "true"\n')
+    assert results.netlists(config)["sndr"].startswith("real-number model")
+    config.write_text(config.read_text() + '\n[[bench]]\nname = "other_command"\ncommand = "true"\n')
+    with pytest.raises(results.ResultsError):
+        results.netlists(config)
