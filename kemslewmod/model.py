@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spectrum
+from . import post, spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["modulator_parameters.sv", "gaussian.sv", "settling.sv", "int1.sv", "int2.sv", "comparator.sv",
@@ -36,6 +36,9 @@ SCALARS = {
 }
 TABLES = {"int1_gain": ("vo", "db"), "samp_error": ("x", "d", "v")}
 REQUIRED = list(SCALARS) + list(TABLES)
+# int2's capacitors, read when the file has them
+OPTIONAL = {"cs2_f": "F", "cff_f": "F", "ci2_f": "F", "cp2_f": "F", "cl2_f": "F"}
+NOISE = ("int1_noise_v", "int2_noise_v")
 
 # fast mode, -6 dBFS sine on an odd bin of 65,536 cycles, 53 of 255.6 in the band
 RATE = 40e6
@@ -43,6 +46,10 @@ BAND = 156e3
 SNDR_CYCLES = 65536
 SNDR_BIN = 53
 WARMUP = 1024
+
+# The transistor sine bench releases RST in the p1 that ends at its fifth CLK fall, so
+# the model's first cycle samples the sine there.
+BENCH_SINE_START = 5
 
 LEVELS = np.round(np.arange(-90, 91) / 100, 2)
 LINEARITY_CYCLES = 65536
@@ -122,7 +129,7 @@ def flatten(parameters):
             lines.append(f"{name}_n {len(table[0])}")
             for k in range(len(table[0])):
                 lines += [f"{name}_{column}_{k} {values[k]!r}" for column, values in zip(TABLES[name], table)]
-        elif name in SCALARS or isinstance(value, (int, float)):
+        elif name in SCALARS or name in OPTIONAL or isinstance(value, (int, float)):
             lines.append(f"{name} {number(name, value)!r}")
         elif isinstance(value, list) and all(isinstance(item, (int, float)) for item in value):
             lines.append(f"{name}_n {len(value)}")
@@ -227,6 +234,23 @@ def sndr(parameters, cycles=SNDR_CYCLES, signal_bin=SNDR_BIN, seed=1):
     return spectrum.bitstream(bits, signal_bin, BAND, RATE, window="blackman_harris")
 
 
+def bench_sine(parameters, seed=1):
+    """SNDR with the transistor sine bench's stimulus and analysis (bin 5 of 4096 after 64
+    cycles, Hann window), for a comparison with make sine."""
+    n = np.arange(post.SINE_SETTLING + post.SINE_CYCLES)
+    vin = 0.5 * FULL_SCALE * np.sin(2 * np.pi * post.SINE_BIN * (n + BENCH_SINE_START) / post.SINE_CYCLES)
+    bits = run(parameters, vin, seed=seed)[post.SINE_SETTLING:]
+    return spectrum.bitstream(bits, post.SINE_BIN, post.SIGNAL_BAND, RATE)
+
+
+def without_noise(parameters):
+    quiet = dict(parameters)
+    for name in NOISE:
+        if name in quiet:
+            quiet[name] = {**quiet[name], "value": 0.0}
+    return quiet
+
+
 def linearity(parameters, levels=LEVELS, cycles=LINEARITY_CYCLES, seed=1, jobs=2, period_ns=25.0):
     """Mean of each DC level, the overload points and the straight line through the levels between them."""
     levels = np.asarray(levels, dtype=float)
@@ -271,10 +295,12 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("ideal", help="print a parameter file of the ideal loop")
     for name, text in (("sndr", "SNDR of a -6 dBFS sine in fast mode"),
+                       ("sine", "SNDR of the transistor sine bench's stimulus, 4096 cycles"),
                        ("linearity", "DC transfer from -0.9 to +0.9 FS")):
         command = commands.add_parser(name, help=text)
         command.add_argument("params")
         command.add_argument("--seed", type=int, default=1)
+        command.add_argument("--noise-free", action="store_true", help="set int1_noise_v and int2_noise_v to zero")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "ideal":
@@ -286,17 +312,25 @@ def main(argv=None):
         print(f"parameters = {arguments.params} ({data.get('corner')}, slow={data.get('slow')}, {data.get('source')})")
         if data.get("slow") not in (0, 1):
             raise ModelError(f"{arguments.params}: \"slow\" must be 0 or 1")
+        parameters = without_noise(data["parameters"]) if arguments.noise_free else data["parameters"]
+        if arguments.noise_free:
+            print("noise = none")
         start = time.perf_counter()
-        if arguments.command == "sndr":
+        if arguments.command in ("sndr", "sine"):
             if data["slow"] != 0:
                 raise ModelError(f"{arguments.params}: the SNDR is measured in fast mode, and these parameters are slow")
-            figures = sndr(data["parameters"], seed=arguments.seed)
-            print(f"sndr_cycles = {SNDR_CYCLES}")
-            print(f"sndr_bin = {SNDR_BIN}")
+            if arguments.command == "sndr":
+                figures = sndr(parameters, seed=arguments.seed)
+                print(f"sndr_cycles = {SNDR_CYCLES}")
+                print(f"sndr_bin = {SNDR_BIN}")
+            else:
+                figures = bench_sine(parameters, seed=arguments.seed)
+                print(f"sndr_cycles = {post.SINE_CYCLES}")
+                print(f"sndr_bin = {post.SINE_BIN}")
             for name in ("sndr_db", "signal_dbfs", "harmonic_order", "harmonic_dbc"):
                 print(f"{name} = {figures[name]:.3f}" if isinstance(figures[name], float) else f"{name} = {figures[name]}")
         else:
-            figures = linearity(data["parameters"], seed=arguments.seed, period_ns=200.0 if data["slow"] else 25.0)
+            figures = linearity(parameters, seed=arguments.seed, period_ns=200.0 if data["slow"] else 25.0)
             for level, value in zip(figures["levels"], figures["means"]):
                 print(f"mean({level:+.2f}) = {value:+.6f}")
             for name in ("gain", "offset_fs", "largest_deviation_fs", "largest_deviation_at_fs"):

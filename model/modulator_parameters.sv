@@ -58,6 +58,11 @@ package modulator_parameters;
     return value;
   endfunction
 
+  function automatic real optional(string name, real fallback);
+    if (!loaded) load();
+    return values.exists(name) ? values[name] : fallback;
+  endfunction
+
   function automatic longint unsigned seed_plusarg();
     longint unsigned value;
     if (!$value$plusargs("seed=%d", value)) value = 1;

@@ -92,6 +92,25 @@ def test_ideal_sndr_matches_the_loop(binary):
     assert 84 < figures["sndr_db"] < 88
 
 
+def test_bench_sine_matches_the_loop(binary):
+    figures = model.bench_sine(model.ideal_parameters())
+    n = np.arange(64 + 4096)
+    x = 0.5 * np.sin(2 * np.pi * 5 * (n + model.BENCH_SINE_START) / 4096)
+    decisions, _ = loop.run(x, x.size)
+    reference = spectrum.bitstream(decisions[64:].astype(int), 5, model.BAND, model.RATE)
+    assert figures["sndr_db"] == pytest.approx(reference["sndr_db"], abs=0.1)
+    assert figures["signal_dbfs"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_noise_free_command(binary, capsys):
+    assert model.main(["sine", str(CASES / "rough.json"), "--noise-free"]) == 0
+    text = capsys.readouterr().out
+    assert "noise = none" in text and "sndr_cycles = 4096" in text
+    quiet = model.without_noise(case("rough.json"))
+    assert quiet["int1_noise_v"]["value"] == 0.0 and quiet["int2_noise_v"]["value"] == 0.0
+    assert case("rough.json")["int1_noise_v"]["value"] > 0
+
+
 # settling of int1, the reference paper's Eq. 1
 
 def slewing_step(parameters):
@@ -186,14 +205,125 @@ def test_finite_gain_of_int1(binary):
     assert y1[1] == pytest.approx(-500e-15 * FS / (1e-12 + 1.5e-12 / 100), rel=1e-12)
 
 
+# finite gain of int1 against its output level
+
+SINE = 0.85 * FS * np.sin(2 * np.pi * 5 * np.arange(300) / 256)
+FALLING = [[0.0, 60.0], [0.3, 52.0], [0.5, 40.0], [0.8, 25.0], [1.2, 10.0]]
+
+
+def gain_set(curve, **values):
+    return with_values(model.ideal_parameters(), int1_gain=curve, cp1_f=200e-15, **values)
+
+
+def input_needed(curve):
+    """Vid(Vo), the integral of 1 / A from zero output, on a fine grid by the trapezoid rule."""
+    levels, db = np.array(curve).T
+    grid = np.linspace(-levels[-1], levels[-1], 400001)
+    inverse = 10 ** (-np.interp(np.abs(grid), levels, db) / 20)
+    integral = np.concatenate(([0.0], np.cumsum((inverse[1:] + inverse[:-1]) / 2 * np.diff(grid))))
+    return grid, integral - np.interp(0.0, grid, integral)
+
+
+def charge_balance(bits, vin, grid, integral, cs=500e-15, ci=1e-12, cp=200e-15):
+    """int1 in each p1 by Ci (Vo - Vo') = Cs (Vs - Vref) - (Cs + Cp + Ci) Vid(Vo) + (Cp + Ci) Vid',
+    solved by bisection, with Vid' zero after the reset."""
+    levels = [0.0]
+    held = 0.0
+    for n in range(len(vin) - 1):
+        demand = ci * levels[-1] + cs * (vin[n] - FS * bits[n]) + (cp + ci) * held
+        low, high = grid[0], grid[-1]
+        for _ in range(80):
+            middle = (low + high) / 2
+            if ci * middle + (cs + cp + ci) * np.interp(middle, grid, integral) > demand:
+                high = middle
+            else:
+                low = middle
+        levels.append((low + high) / 2)
+        held = np.interp(levels[-1], grid, integral)
+    return np.array(levels)
+
+
+def test_constant_gain_is_the_classic_leaky_integrator(binary):
+    # Vo (Ci + (Cs + Cp + Ci) / A) = Vo' (Ci + (Cp + Ci) / A) + Cs (Vs - Vref)
+    inverse = 10 ** (-40 / 20)
+    bits, y1, _ = model.run(gain_set([[0.0, 40.0], [2.0, 40.0]]), SINE, trace=True)
+    expected = [0.0]
+    for n in range(SINE.size - 1):
+        expected.append((expected[-1] * (1e-12 + 1.2e-12 * inverse) + 500e-15 * (SINE[n] - FS * bits[n]))
+                        / (1e-12 + 1.7e-12 * inverse))
+    np.testing.assert_allclose(y1, expected, rtol=0, atol=1e-13)
+
+
+def test_falling_gain_gives_the_integral(binary):
+    bits, y1, _ = model.run(gain_set(FALLING), SINE, trace=True)
+    grid, integral = input_needed(FALLING)
+    np.testing.assert_allclose(y1, charge_balance(bits, SINE, grid, integral), rtol=0, atol=1e-10)
+
+    # Taking Vo / A at the new level instead is off by more than 1 mV at the peaks.
+    assert np.max(np.abs(y1)) > 0.5
+    levels, db = np.array(FALLING).T
+    secant = np.abs(y1) * 10 ** (-np.interp(np.abs(y1), levels, db) / 20)
+    assert np.max(np.abs(np.interp(np.abs(y1), grid, integral) - secant)) * 1.7 > 1e-3
+
+
+def test_one_sided_curve_is_mirrored(binary):
+    mirrored = [[-level, db] for level, db in reversed(FALLING[1:])] + FALLING
+    _, one_sided, _ = model.run(gain_set(FALLING), SINE, trace=True)
+    _, both, _ = model.run(gain_set(mirrored), SINE, trace=True)
+    np.testing.assert_allclose(one_sided, both, rtol=0, atol=1e-14)
+
+
+def test_output_stops_at_the_end_of_the_gain_curve(binary):
+    # int1_out_range_v is no limit: 1 mV a side, and the output still reaches the curve's end
+    parameters = gain_set([[0.0, 60.0], [0.2, 40.0]], int1_out_range_v=1e-3)
+    _, y1, _ = model.run(parameters, np.array([0.0, 0.0, 0.0, 0.05]), first=1, trace=True)
+    assert y1[1] == -0.2
+    _, y1, _ = model.run(parameters, np.full(3, 0.15), first=-1, trace=True)
+    assert y1[1] == 0.2
+    assert y1[2] == pytest.approx(0.2 + 0.5 * (0.15 - FS), abs=1e-3)
+
+
 # offsets, sampling error, comparator and noise
 
 def test_int1_offset_and_sampling_error_shift_the_mean(binary):
+    # The offset is the OTA input at zero output, so the transfers carry Cs (Vs - Vos - Vref).
     base = np.mean(model.run_dc(model.ideal_parameters(), 0.1 * FS, 8192))
     shifted = with_values(model.ideal_parameters(), int1_offset_mv=3.0,
                           samp_error=[[-1.0, -1, 1e-3], [1.0, -1, 1e-3], [-1.0, 1, 1e-3], [1.0, 1, 1e-3]])
     mean = np.mean(model.run_dc(shifted, 0.1 * FS, 8192))
-    assert mean - base == pytest.approx(4e-3 / FS, abs=5e-4)
+    assert mean - base == pytest.approx(-2e-3 / FS, abs=5e-4)
+
+
+# capacitors of int2
+
+def int2_first_transfer(parameters, vin=0.2):
+    _, _, y2 = model.run(parameters, np.array([vin, 0.0]), first=1, trace=True)
+    return y2[1]
+
+
+def test_int2_capacitors_from_the_file(binary):
+    # Vo = (Cs (0 - Vref) + Cff Vin) / (Ci + (Cs + Cff + Cp + Ci) / A) from a reset
+    parameters = with_values(model.ideal_parameters(), int2_gain_db=20.0)
+    capacitors = {"cs2_f": 100e-15, "cff_f": 150e-15, "ci2_f": 400e-15, "cp2_f": 250e-15, "cl2_f": 300e-15}
+    for name, value in capacitors.items():
+        parameters[name] = {"value": value, "unit": "F"}
+    expected = (100e-15 * -FS + 150e-15 * 0.2) / (400e-15 + 900e-15 / 10)
+    assert int2_first_transfer(parameters) == pytest.approx(expected, rel=1e-12)
+
+    # without them, one unit for Cs2 and Cff, four for Ci2 and no Cp
+    fallback = with_values(model.ideal_parameters(), int2_gain_db=20.0)
+    expected = (125e-15 * -FS + 125e-15 * 0.2) / (500e-15 + 750e-15 / 10)
+    assert int2_first_transfer(fallback) == pytest.approx(expected, rel=1e-12)
+
+
+def test_bad_int2_capacitor_fails(binary):
+    parameters = model.ideal_parameters()
+    parameters["cp2_f"] = {"value": "100f", "unit": "F"}
+    with pytest.raises(model.ModelError, match="cp2_f"):
+        model.run(parameters, np.zeros(4))
+    parameters["cp2_f"] = {"value": -1e-15, "unit": "F"}
+    with pytest.raises(model.ModelError, match="cp2_f"):
+        model.run(parameters, np.zeros(4))
 
 
 def test_unresolved_comparator_keeps_its_decision(binary):
@@ -244,6 +374,12 @@ def test_non_finite_parameter_fails(binary):
             model.run(with_values(model.ideal_parameters(), **{name: value}), np.zeros(4))
     with pytest.raises(model.ModelError, match="int1_vdmax_v"):
         model.run(with_values(model.ideal_parameters(), int1_vdmax_v="0.1"), np.zeros(4))
+
+
+def test_gain_curve_without_a_positive_output_fails(binary):
+    for curve in ([[0.0, 40.0]], [[-0.5, 40.0], [-0.1, 40.0]]):
+        with pytest.raises(model.ModelError, match="int1_gain ends at or below zero output"):
+            model.run(with_values(model.ideal_parameters(), int1_gain=curve), np.zeros(4))
 
 
 def test_model_itself_refuses_bad_parameter_files(binary, tmp_path):
