@@ -13,15 +13,16 @@ carries mostly quantization noise. The first integrator's OTA is a PMOS-input
 folded cascode with switched-capacitor common-mode feedback, helped by a
 parallel slew-rate enhancer with capacitive boosting. The enhancer drives the
 outputs only while the OTA's input is outside its linear range, so gain,
-noise and offset stay the OTA's own. The design is explained in
-doc/design.rst, the review findings and their fixes are in
+noise and offset stay the OTA's own. The datasheet is doc/datasheet.rst,
+the design is explained in doc/design.rst, the review findings and their fixes are in
 doc/design_review.rst, and the failures met on the way are in
 doc/failures.rst.
 
 ## Quick start
 
-The tests of the measurement code, the ideal loop and the rule script take
-under a minute:
+The tests of the measurement code, the ideal loop, the real-number model, the
+parameter extraction, the readout's report parsers and the rule script take
+about a minute (the first run also builds the model in Verilator):
 
     make check
 
@@ -205,13 +206,50 @@ changed documents and pending reasons only, passed again on an idle machine
 in 24 min 4 s and 174.1 CPU-min (10,399 s user, 49 s system), with the same
 table.
 
+## Real-number model
+
+`model/` holds a real-number SystemVerilog model of the loop, one module a
+file, which Verilator builds into `build/model/`. Each p2 its first
+integrator applies the two-region settling of the reference paper
+(Energy Efficiency in Slew-Rate Enhanced Single-Stage OTAs for
+Switched-Capacitor Applications, Section 2.1): slewing at the OTA's current,
+plus the enhancer's above its threshold after its turn-on delay, then
+exponential settling, then the finite gain as the integral of the measured
+gain curve. The second integrator, the comparator with its offset, the DAC
+and the p1 sampling error follow the same pattern, and seeded Gaussian
+samples add the thermal noise, an estimate from .noise.
+`kemslewmod/params.py` measures every parameter with short block
+simulations at the run's own corner (`benches/blocks/`), and
+`kemslewmod/model.py` runs the model from the parameter file that it writes.
+The `model` bench compares the model with the transistor dc deck at tt
+(row model_agreement), and the `sndr` bench gives the SNDR of a -6 dBFS sine
+over 65,536 cycles at each corner (rows sndr and sndr_stretch, 7-term
+Blackman-Harris window). `make linearity PARAMS=FILE` sweeps the model's DC
+transfer from -0.9 to +0.9 FS, outside CI.
+
+## Readout logic
+
+`rtl/readout.sv` takes DOUT on each CLK fall, counts the ones of every
+256-bit window into `sum[8:0]` with a one-cycle `sum_valid`, and raises `ovl`
+after 64 equal bits in a row. The `logic` bench drives it from the
+real-number model in Verilator (`tb/readout_tb.sv`: DC levels, a sine, an
+overload and a reset in the middle of a window) and counts the failures,
+and an Icarus run (`tb/readout_reset_tb.sv`) counts output bits that are
+unknown after reset. The `flow` bench runs the kit's stock
+OpenROAD-flow-scripts on the readout (`flow/`) with the slow and fast
+Liberty corners and a 5% derate, and prints the worst setup and hold slack
+and the router's violations. doc/datasheet.rst describes the ports.
+
 ## Tools
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, KLayout
 with its Python module, Magic and Netgen (which signoff runs for LVS and
-extraction), Python 3.11 with numpy 2, scipy, pytest and matplotlib, and
-`signoff`, the sign-off command that judges the benches against the
-specification's limits. `.ci/run` installs the Python packages. The last line
+extraction), Verilator 5 and Icarus Verilog for the model and the readout,
+Yosys and OpenROAD-flow-scripts under `FLOW_HOME` for the readout's flow,
+Python 3.11 with numpy 2, scipy, pytest and matplotlib, and `signoff`, the
+sign-off command that judges the benches against the specification's
+limits. `.ci/run` installs the Python packages and the Debian packages of
+the tools that are missing. The last line
 of a `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, with
 its reason.
