@@ -1,4 +1,4 @@
-* kemslewmod clocked pre-run of int1 and int2, shared by the AC benches
+* kemslewmod clocked pre-run of int1 and int2, shared by the gain, stab1 and model-parameter benches
 * A deck that includes this file sets lci, rcm and rcm2, places int1's Ci paths and puts the
 * include ahead of its own control section, which then finds the loops closed with the
 * pre-run's voltages.

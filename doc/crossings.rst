@@ -112,7 +112,7 @@ At ff_slow_passives the gain bench of fb522e0 gave no figure in the fast
 mode. The pre-run finished, and the closed-loop operating point after it
 failed every homotopy (gmin, true gmin and source stepping) and then the
 transient operating point, with a NaN on every node. With the pre-run shared
-by the AC benches (``benches/prerun.inc``), whose enable and reset drivers
+by gain and stab1 (``benches/prerun.inc``), whose enable and reset drivers
 differ from the old gain deck's only in elements that carry no DC current,
 gmin stepping succeeds there: 55.52 dB and 0.368 V a side in the fast mode,
 58.30 dB and 0.469 V in the slow mode (``signoff sim

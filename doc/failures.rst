@@ -460,3 +460,20 @@ the others). A wider level device (XNCX from 0.8u to 0.9u), which sets the
 folding nodes a little lower, brought that sample to the others' level
 (55.3 dB worst of 20) and kept the gain at 50.19 dB at ss_hot in the slow mode. A
 higher level (0.7u) made it worse (41.1 dB).
+
+AC benches: the shared pre-run moved an operating point over its edge
+---------------------------------------------------------------------
+
+gain, psrr and stab1 were given one shared clocked pre-run
+(``benches/prerun.inc``), whose enable and reset drivers differ from the
+decks' own only in elements that carry no DC current. In the CI run of
+commit f423c0f, psrr's operating point after the pre-run then failed at tt in
+the fast mode on mismatch sample 3: dynamic gmin, true gmin and source
+stepping all failed, and the transient operating point stopped with a time
+step too small. The same sample passes with psrr's own pre-run of commit
+d5355ce (61.9 to 73.1 dB on samples 1 to 3), and the same change had
+rescued the gain bench at ff devices with wcs passives. Both are the
+operating point of design review V8, which converges only through gmin
+stepping and sits on an edge of that homotopy. psrr keeps its own pre-run
+until the operating points converge directly, and gain, stab1 and the
+model's loop deck share the include.

@@ -28,10 +28,13 @@ DRIFT_LIMIT = 0.06e-3
 ON_CURRENT = 20e-6
 HALF_CURRENT = 0.5
 SLEW_WINDOW = (0.1, 0.4)
-COMPARATOR_INPUTS = (1e-3, -1e-3, 30e-6, -30e-6)
+COMPARATOR_INPUTS = (1e-3, -1e-3, 100e-6, -100e-6, 1e-3, -1e-3, 10e-6, -10e-6, 1e-3, -1e-3, 1e-6, -1e-6)
 GAIN_DROP_DB = 6.0
 THRESHOLD_FRACTION = 0.1
 GM_SPAN = 2e-3
+NOISE_START = 10e6
+NOISE_AGREEMENT = 0.02
+FLICKER_LIMIT = 0.05
 
 # Cycles of the measured sequence after the reset: differential input sampled in p1, the
 # decision D for the p2 that follows (+1 or -1), and whether that p2 is stretched. int1
@@ -310,42 +313,61 @@ def sampling_errors(table, cycles):
 
 
 def comparator(table, cycles, vdd):
-    """Offset, regeneration constant and the smallest input the test comparator resolves
-    between the PC rise and the CLK fall, from its decision times at 1 mV and 30 uV."""
+    """Offset, regeneration constant and latch delay of the test comparator, and the smallest
+    of COMPARATOR_INPUTS that it resolves in time.
+
+    The comparator has decided when its two StrongARM outputs are half the supply apart,
+    which they are once every p1 whatever the last decision was, and its decision times run
+    from the PC rise. An input counts as resolved when every decision on it and on its
+    negative has the input's sign and comes before the CLK fall, after which p2 uses D."""
     t = column(table, "time")
     level = vdd / 2
-    times = {}
-    deadlines = []
+    split = column(table, "tdiff")
+    parting = {1: crossings(t, split, level, 1), -1: crossings(t, split, -level, -1)}
+    latched = {1: crossings(t, column(table, "v(tq)"), level, 1),
+               -1: crossings(t, column(table, "v(tqb)"), level, 1)}
+    largest = max(COMPARATOR_INPUTS)
+    decisions, latch = {}, {1: [], -1: []}
     for cycle in cycles[RESET_CYCLES + 1:-1]:
         start = edge_after(t, column(table, "v(pc)"), level, 1, cycle.rise, cycle.rise + EDGE_SEARCH, "PC rise")
         value = float(value_at(t, column(table, "v(cin)"), start))
-        rises = {sign: crossings(t, column(table, name), level, 1)
-                 for sign, name in ((1, "v(tq)"), (-1, "v(tqb)"))}
-        rises = {sign: edges[(edges > start) & (edges < cycle.fall)] for sign, edges in rises.items()}
-        decided = [sign for sign, edges in rises.items() if edges.size]
-        if len(decided) != 1:
-            raise MeasurementError(f"the test comparator gave {len(decided)} decisions in the p1 at "
-                                   f"{cycle.rise * 1e9:.1f} ns, one expected")
-        sign = decided[0]
-        if sign != np.sign(value):
-            raise MeasurementError(f"the test comparator decided {sign:+d} on {value * 1e6:.1f} uV")
-        times.setdefault(round(value * 1e6, 3), []).append(float(rises[sign][0]) - start)
-        deadlines.append(cycle.fall - start)
-    large, small = COMPARATOR_INPUTS[0], COMPARATOR_INPUTS[2]
-    try:
-        delay = {sign: (np.mean(times[round(sign * large * 1e6, 3)]), np.mean(times[round(sign * small * 1e6, 3)]))
-                 for sign in (1, -1)}
-    except KeyError:
-        raise MeasurementError("the test comparator saw too few of its inputs") from None
-    tau = np.mean([(delay[sign][1] - delay[sign][0]) / math.log(large / small) for sign in (1, -1)])
+        key = min(COMPARATOR_INPUTS, key=lambda known: abs(known - value))
+        if abs(key - value) > 1e-3 * abs(key):
+            raise MeasurementError(f"the test comparator's input of {value * 1e6:.3f} uV is not in the list")
+        found = [(float(edges[(edges > start) & (edges < cycle.fall)][0]), sign)
+                 for sign, edges in parting.items() if np.any((edges > start) & (edges < cycle.fall))]
+        when, sign = min(found) if found else (None, 0)
+        decisions.setdefault(key, []).append((sign, None if when is None else when - start))
+        if abs(key) == largest and sign == np.sign(key):
+            edges = latched[sign]
+            edges = edges[(edges > start) & (edges < cycle.fall)]
+            if edges.size:
+                latch[sign].append(float(edges[0]) - start)
+
+    if set(decisions) != set(COMPARATOR_INPUTS):
+        raise MeasurementError("the test comparator saw too few of its inputs")
+    sizes = sorted({abs(value) for value in COMPARATOR_INPUTS}, reverse=True)
+    resolved = []
+    for size in sizes:
+        if not all(sign == np.sign(value) for value in (size, -size) for sign, _ in decisions[value]):
+            break
+        resolved.append(size)
+    if len(resolved) < 2:
+        raise MeasurementError(f"the test comparator does not resolve {sizes[len(resolved)] * 1e6:g} uV in time")
+    if not latch[1] or not latch[-1]:
+        raise MeasurementError("the test comparator's latch never flips on a full input")
+
+    def delay(value):
+        return float(np.mean([when for _, when in decisions[value]]))
+
+    largest, second, smallest = resolved[0], resolved[1], resolved[-1]
+    tau = np.mean([(delay(sign * second) - delay(sign * largest)) / math.log(largest / second) for sign in (1, -1)])
     if not tau > 0:
         raise MeasurementError("the comparator decides no later on the smaller input")
-    ratio = math.exp((delay[1][1] - delay[-1][1]) / tau)
-    offset = small * (ratio - 1) / (ratio + 1)
-    slack = min(deadlines) - max(delay[1][0], delay[-1][0])
-    return {"comp_offset_mv": offset * 1e3, "comp_tau_ns": tau * 1e9,
-            "comp_delay_ns": max(delay[1][0], delay[-1][0]) * 1e9,
-            "comp_min_input_mv": large * math.exp(-slack / tau) * 1e3}
+    ratio = math.exp((delay(smallest) - delay(-smallest)) / tau)
+    return {"comp_offset_mv": smallest * (ratio - 1) / (ratio + 1) * 1e3, "comp_tau_ns": float(tau) * 1e9,
+            "comp_delay_ns": max(np.mean(latch[1]), np.mean(latch[-1])) * 1e9,
+            "comp_min_input_mv": smallest * 1e3}
 
 
 # open-loop output current
@@ -418,6 +440,138 @@ def gain_curve(table, points):
     levels = [level for level in points if od[0] <= level <= od[-1]]
     curve = [[level, float(np.interp(level, od, gdb))] for level in levels]
     return a0, offset, curve, worst((range_high, range_low), min)
+
+
+# thermal noise
+
+def psd_integral(frequency, density, start):
+    """Integral of density squared (density in V/sqrt(Hz)) from start to the last frequency,
+    each interval taken as a power law, and the band below start at the density there.
+
+    The band below start stands for thermal noise only, which is flat there, so flicker
+    noise, which rises below start, is left out."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if frequency.size < 2 or frequency.shape != power.shape:
+        raise MeasurementError("the noise spectrum has fewer than two points")
+    if not (np.all(np.isfinite(power)) and np.all(frequency > 0) and np.all(np.diff(frequency) > 0)):
+        raise MeasurementError("the noise spectrum is not finite or its frequencies do not rise")
+    if not frequency[0] <= start < frequency[-1]:
+        raise MeasurementError(f"the noise spectrum does not span {start:g} Hz")
+    first = np.searchsorted(frequency, start, side="right")
+    floor = float(np.exp(np.interp(math.log(start), np.log(frequency), np.log(power + 1e-300))))
+    points = [(start, floor)] + list(zip(frequency[first:], power[first:]))
+    total = floor * start
+    for (low, p_low), (high, p_high) in zip(points, points[1:]):
+        if p_low > 0 and p_high > 0 and not math.isclose(p_low, p_high):
+            slope = math.log(p_high / p_low) / math.log(high / low)
+            if math.isclose(slope, -1.0):
+                total += p_low * low * math.log(high / low)
+            else:
+                total += p_low * low / (slope + 1) * ((high / low) ** (slope + 1) - 1)
+        else:
+            total += 0.5 * (p_low + p_high) * (high - low)
+    return total, floor * start
+
+
+def read_summary(path):
+    """Integrated output noise of a .noise run with a summary, from its ASCII raw file:
+    the total and each device's sources, as squared volts."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such noise summary")
+    head, marker, body = path.read_text(errors="replace").partition("\nValues:\n")
+    _, found, listing = head.partition("\nVariables:\n")
+    if not marker or not found:
+        raise MeasurementError(f"{path}: not an ASCII raw file")
+    names = []
+    for line in listing.strip("\n").splitlines():
+        fields = line.split("\t")
+        if len(fields) != 4:
+            raise MeasurementError(f"{path}: unreadable variable line {line!r}")
+        names.append(fields[2])
+    words = body.split()
+    try:
+        values = [float(word) for word in words[1:]]
+    except ValueError:
+        raise MeasurementError(f"{path}: a value is not a number") from None
+    if len(values) != len(names) or not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"{path}: {len(values)} values for {len(names)} variables")
+    prefix = "v(onoise_total"
+    entries = [(name[len(prefix):-1].lstrip("_"), value) for name, value in zip(names, values)
+               if name.startswith(prefix)]
+    totals = [value for name, value in entries if not name]
+    if len(totals) != 1:
+        raise MeasurementError(f"{path}: no single onoise_total")
+    # ngspice also gives every device's own total, which for the OSDI models is a few volts
+    # and wrong, so the devices' sources are summed instead.
+    labels = {name for name, _ in entries if name}
+    devices = set()
+    for label in labels:
+        for position, character in enumerate(label):
+            if character == "_" and label[:position] in labels:
+                devices.add(label[:position])
+    sources = {}
+    for label, value in entries:
+        if not label or label in devices:
+            continue
+        cuts = [position for position, character in enumerate(label) if character == "_"]
+        device = next((label[:position] for position in reversed(cuts) if label[:position] in devices), None)
+        if device is None:
+            raise MeasurementError(f"{path}: noise source {label!r} belongs to no device")
+        sources.setdefault(device, []).append((label[len(device) + 1:], value ** 2))
+    return totals[0] ** 2, sources
+
+
+FLICKER = ("flicker", "1overf", "1/f")
+
+
+def noise_groups(sources, stage, ota):
+    """Squared noise of the OTA, of the stage's other devices (its switches) and of the rest
+    of the circuit, and the flicker part of all of them. A bench element (a name without
+    hierarchy) in the summary fails, because the bench resistors must be noiseless."""
+    groups = {"ota": 0.0, "switch": 0.0, "other": 0.0, "flicker": 0.0}
+    for device, parts in sources.items():
+        if "." not in device:
+            raise MeasurementError(f"the bench element {device} adds noise")
+        path = device.split(".", 1)[1]
+        if path.startswith(ota + "."):
+            group = "ota"
+        elif path.startswith(stage + "."):
+            group = "switch"
+        else:
+            group = "other"
+        for source, power in parts:
+            groups[group] += power
+            if any(word in source for word in FLICKER):
+                groups["flicker"] += power
+    return groups
+
+
+def sampled_noise(spectrum, summary, stage, ota, start, gain, sampling):
+    """One integrator's noise a cycle, referred to its input: the p2 noise across Ci divided
+    by the stage's gain (Cs / Ci), with the p1 sampling variance added. The breakdown splits
+    the p2 part in the shares of the summary's groups. Flicker noise above FLICKER_LIMIT of
+    the p2 part fails, because the start frequency must leave it out."""
+    table = read_table(spectrum)
+    ci, below = psd_integral(column(table, "frequency"), column(table, "onoise_spectrum"), start)
+    total, sources = read_summary(summary)
+    groups = noise_groups(sources, stage, ota)
+    parts = groups["ota"] + groups["switch"] + groups["other"]
+    if not total > 0 or abs(parts / total - 1) > NOISE_AGREEMENT:
+        raise MeasurementError(f"{summary}: the sources add up to {parts:.4g} V^2 of {total:.4g} V^2")
+    if abs((ci - below) / total - 1) > NOISE_AGREEMENT:
+        raise MeasurementError(f"{spectrum}: {ci - below:.4g} V^2 from {start:g} Hz against "
+                               f"{total:.4g} V^2 in the summary")
+    if groups["flicker"] > FLICKER_LIMIT * parts:
+        raise MeasurementError(f"{summary}: flicker noise is {groups['flicker'] / parts:.1%} of the noise "
+                               f"above {start:g} Hz, which is not thermal noise")
+    referred = ci / gain ** 2
+    return {"total": math.sqrt(referred + sampling), "sampling": math.sqrt(sampling),
+            "ota": math.sqrt(referred * groups["ota"] / parts),
+            "switch": math.sqrt(referred * groups["switch"] / parts),
+            "other": math.sqrt(referred * groups["other"] / parts),
+            "ci": math.sqrt(ci), "flicker": groups["flicker"] / parts, "below": float(below / ci)}
 
 
 # capacitors of the assembly
@@ -533,7 +687,7 @@ def extract(directory, corner, slow):
     put("int2_tau_calc_ns", loaded2 / gm2 * 1e9, "ns")
 
     # gain curves, offset and noise in DC closure
-    figures = simulate("loop_dc.sp", directory, "loop.sp")
+    figures = simulate("loop_dc.sp", directory, "loop.sp", NOISE_START=f"{NOISE_START:g}")
     if spice.number(figures, "prerun_settled", "loop.sp") != 1:
         raise MeasurementError("loop.sp: the clocked pre-run did not settle")
     if spice.number(figures, "op_off", "loop.sp") != 0:
@@ -547,18 +701,28 @@ def extract(directory, corner, slow):
     put("int2_gain_db", a0_2, "dB")
     put("int2_out_range_v", out_range2, "V")
     put("int2_offset_mv", offset2 * 1e3, "mV")
-    # The p2 noise at each output is referred back through the stage's signal gain, int1's to
-    # the modulator input and int2's to int1's output, and p1 adds kT/C on each sampling
-    # capacitor.
+    # thermal noise a cycle
+    # int1's is referred to the modulator input, int2's to its own input, int1's output. p1
+    # samples kT/C onto each side's Cs1, and onto int2's Cs2 and Cff, whose charge reaches
+    # Ci2 as int1's output would through Cs2.
     kt = BOLTZMANN * (temperature + 273.15)
-    onoise1 = spice.number(figures, "int1_onoise_v", "loop.sp")
-    onoise2 = spice.number(figures, "int2_onoise_v", "loop.sp")
-    a1 = cs1 / ci1
-    a2 = cs2 / ci2
-    put("int1_noise_v", math.sqrt((onoise1 / a1) ** 2 + 2 * kt / cs1), "V")
-    put("int2_noise_v", math.sqrt((onoise2 / a2) ** 2 + 2 * kt * (cs2 + cff) / cs2 ** 2), "V")
-    put("int1_onoise_v", onoise1, "V")
-    put("int2_onoise_v", onoise2, "V")
+    put("noise_start_hz", NOISE_START, "Hz")
+    stages = (("int1", "xint1", "xint1.xota", cs1 / ci1, 2 * kt / cs1,
+               "V rms differential, referred to the modulator input"),
+              ("int2", "xint2", "xint2.xamp", cs2 / ci2, 2 * kt * (cs2 + cff) / cs2 ** 2,
+               "V rms differential, referred to int2's input (int1's output)"))
+    for stage, prefix, ota, gain, sampling, referred in stages:
+        index = stage[-1]
+        noise = sampled_noise(directory / f"noise{index}.dat", directory / f"noise{index}_parts.raw",
+                              prefix, ota, NOISE_START, gain, sampling)
+        put(f"{stage}_noise_v", noise["total"], referred)
+        put(f"{stage}_noise_ktc_v", noise["sampling"], f"{referred}, p1 sampling kT/C")
+        put(f"{stage}_noise_ota_v", noise["ota"], f"{referred}, OTA in p2")
+        put(f"{stage}_noise_switch_v", noise["switch"], f"{referred}, the stage's switches in p2")
+        put(f"{stage}_noise_other_v", noise["other"], f"{referred}, bias and other stages in p2")
+        put(f"{stage}_noise_ci_v", noise["ci"], "V rms differential across Ci at the end of p2")
+        put(f"{stage}_noise_flicker_pct", noise["flicker"] * 100, "% of the p2 noise power")
+        put(f"{stage}_noise_below_pct", noise["below"] * 100, "% of the p2 noise power, below the start")
 
     # steps with the enhancer enabled and then disabled, sampling errors and the comparator
     text, cycles = stimulus(period)
@@ -593,8 +757,13 @@ def extract(directory, corner, slow):
     put("int2_tau_ns", worst([record["tau2"] for record in full], max) * 1e9, "ns")
     x, d, error = sampling_errors(table, cycles)
     put("samp_error", [[a, b, c] for a, b, c in zip(x, d, error)], "FS, 1, V")
-    for name, value in comparator(table, cycles, vdd).items():
-        put(name, value, "mV" if name.endswith("_mv") else "ns")
+    found = comparator(table, cycles, vdd)
+    put("comp_offset_mv", found["comp_offset_mv"], "mV")
+    put("comp_tau_ns", found["comp_tau_ns"], "ns")
+    put("comp_delay_ns", found["comp_delay_ns"], "ns")
+    sizes = ", ".join(f"{size * 1e6:g}" for size in sorted({abs(value) for value in COMPARATOR_INPUTS}, reverse=True))
+    put("comp_min_input_mv", found["comp_min_input_mv"],
+        f"mV, the smallest of {sizes} uV that the comparator resolved, both signs, before the CLK fall")
 
     _, plain = steps(table, cycles, windows, False)
     if any(record["peak"] > ON_CURRENT for record in plain.values()):
@@ -619,7 +788,7 @@ def extract(directory, corner, slow):
     return {"corner": corner, "slow": int(slow),
             "source": f"benches/blocks decks at {corner}, {vdd:g} V, {temperature:g} C, "
                       f"{'slow' if slow else 'fast'} mode, {netlist}, other blocks from their "
-                      "schematics; noise is an estimate from .noise",
+                      "schematics; noise is a thermal estimate from .noise",
             "parameters": values}
 
 

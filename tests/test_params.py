@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -206,14 +207,18 @@ def test_gain_curve_with_an_inverted_output_fails(tmp_path):
 
 # clock phases, sampling errors and comparator
 
-def clocked_record(path, sequence, decide=None, swap=False, p2_edge=True):
-    """CLK, the phases and the test comparator of a schedule, on a 10 ps grid."""
+def clocked_record(path, sequence, decide=None, p2_edge=True):
+    """CLK, the phases and the test comparator of a schedule, on a 10 ps grid. decide maps the
+    comparator's input to its decision (+1 or -1) and the time from the PC rise, or to None
+    when it does not decide in that p1."""
     period = 25e-9
     cycles = params.schedule(period, sequence, [])
     t = np.arange(0, cycles[-1].end + 2e-9, 10e-12)
     columns = {name: np.zeros_like(t) for name in
                ("v(clk)", "v(p1)", "v(p1d)", "v(p2)", "v(dp)", "v(dn)", "v(pc)", "v(tq)", "v(tqb)",
-                "v(cin)", "sp_err", "sn_err")}
+                "tdiff", "v(cin)", "sp_err", "sn_err")}
+    state = 1
+    columns["v(tq)"][:] = VDD
     for number, cycle in enumerate(cycles):
         high = (t >= cycle.rise) & (t < cycle.fall)
         low = (t >= cycle.fall + 0.5e-9) & (t < cycle.end - 0.2e-9)
@@ -232,14 +237,22 @@ def clocked_record(path, sequence, decide=None, swap=False, p2_edge=True):
         columns["v(cin)"][t >= cycle.rise - 0.5 * (cycle.rise - cycles[number - 1].fall)] = value
         columns["sp_err"][t >= cycle.rise] = 1e-6 * cycle.vin + 2e-6
         columns["sn_err"][t >= cycle.rise] = -1e-6 * cycle.vin + 2e-6 * cycles[number - 1].decision
-        if decide:
-            sign = (1 if value > 0 else -1) * (-1 if swap else 1)
-            when = cycle.rise + 0.3e-9 + decide(value)
+        verdict = decide(value) if decide else None
+        if verdict is None:
+            continue
+        sign, delay = verdict
+        when = cycle.rise + 0.3e-9 + delay
+        ramp = np.clip((t - when) / 50e-12 + 0.5, 0, 1)
+        parted = (t >= when - 25e-12) & (t < cycle.fall + 0.3e-9)
+        columns["tdiff"][parted] = sign * VDD * ramp[parted]
+        # the SR latch moves only when the decision changes, 0.2 ns after the outputs part
+        if sign != state:
             rising, falling = ("v(tq)", "v(tqb)") if sign > 0 else ("v(tqb)", "v(tq)")
-            ramp = np.clip((t - when) / 50e-12 + 0.5, 0, 1)
-            after = t >= when - 25e-12
-            columns[rising][after] = VDD * ramp[after]
-            columns[falling][after] = VDD * (1 - ramp[after])
+            latch = np.clip((t - when - 0.2e-9) / 50e-12 + 0.5, 0, 1)
+            after = t >= when + 0.2e-9 - 25e-12
+            columns[rising][after] = VDD * latch[after]
+            columns[falling][after] = VDD * (1 - latch[after])
+            state = sign
     # soften every edge a little, so that crossings are interpolated
     kernel = np.ones(5) / 5
     for name in ("v(clk)", "v(p1)", "v(p1d)", "v(p2)", "v(dp)", "v(dn)"):
@@ -278,26 +291,216 @@ def test_sampling_errors_are_differential_and_grouped(tmp_path):
     assert len(x) == len(set(zip(x, d)))
 
 
-def regenerating(tau, offset, base=0.2e-9):
-    return lambda value: base + tau * math.log(1e-3 / abs(value - offset))
+def regenerating(tau, offset, base=0.2e-9, deadline=12.2e-9):
+    """A latch that decides on the sign of its input less its offset, tau ln(1 mV / |input|)
+    later than on 1 mV, and not at all when that is past the CLK fall."""
+    def decide(value):
+        delay = base + tau * math.log(1e-3 / abs(value - offset))
+        return (1 if value > offset else -1, delay) if delay < deadline else None
+    return decide
+
+
+COMPARATOR_CYCLES = [(0.0, 1, False)] * 26
 
 
 @pytest.mark.parametrize("offset", [5e-6, -5e-6])
 def test_comparator_gives_back_its_offset_and_constant(tmp_path, offset):
-    sequence = [(0.0, 1, False)] * 10
-    table, cycles = clocked_record(tmp_path / "step.dat", sequence, decide=regenerating(40e-12, offset))
+    table, cycles = clocked_record(tmp_path / "step.dat", COMPARATOR_CYCLES, decide=regenerating(40e-12, offset))
     found = params.comparator(table, cycles, VDD)
     assert found["comp_tau_ns"] == pytest.approx(0.040, rel=0.05)
-    assert found["comp_offset_mv"] == pytest.approx(offset * 1e3, rel=0.1)
-    assert found["comp_min_input_mv"] < 1e-6
+    assert found["comp_offset_mv"] == pytest.approx(offset * 1e3, rel=0.02)
+    assert found["comp_delay_ns"] == pytest.approx(0.4, abs=0.01)
+    # 1 uV is taken for the offset's sign on one side, 10 uV is not
+    assert found["comp_min_input_mv"] == pytest.approx(0.01)
+
+
+def test_fast_comparator_without_offset_resolves_the_smallest_input(tmp_path):
+    table, cycles = clocked_record(tmp_path / "step.dat", COMPARATOR_CYCLES, decide=regenerating(40e-12, 0.0))
+    assert params.comparator(table, cycles, VDD)["comp_min_input_mv"] == pytest.approx(0.001)
+
+
+def test_slow_comparator_leaves_the_smallest_input_undecided_at_the_clk_fall(tmp_path):
+    # 1 uV needs 0.2 + 2 ln(1000) = 14 ns, 10 uV 9.4 ns, of the 12.2 ns from the PC rise
+    table, cycles = clocked_record(tmp_path / "step.dat", COMPARATOR_CYCLES, decide=regenerating(2e-9, 0.0))
+    found = params.comparator(table, cycles, VDD)
+    assert found["comp_min_input_mv"] == pytest.approx(0.01)
+    assert found["comp_tau_ns"] == pytest.approx(2.0, rel=0.01)
 
 
 def test_comparator_deciding_against_its_input_fails(tmp_path):
-    sequence = [(0.0, 1, False)] * 10
-    table, cycles = clocked_record(tmp_path / "step.dat", sequence, decide=regenerating(40e-12, 0.0),
-                                   swap=True)
+    against = regenerating(40e-12, 0.0)
+    table, cycles = clocked_record(tmp_path / "step.dat", COMPARATOR_CYCLES,
+                                   decide=lambda value: (-against(value)[0], against(value)[1]))
     with pytest.raises(MeasurementError):
         params.comparator(table, cycles, VDD)
+
+
+def test_comparator_that_cannot_resolve_100_uv_fails(tmp_path):
+    table, cycles = clocked_record(tmp_path / "step.dat", COMPARATOR_CYCLES,
+                                   decide=regenerating(40e-12, 150e-6))
+    with pytest.raises(MeasurementError, match="100 uV"):
+        params.comparator(table, cycles, VDD)
+
+
+# thermal noise
+
+DECADES = np.logspace(3, 11, 81)
+
+
+def one_pole(frequency, floor, pole, corner=0.0):
+    """Density in V/sqrt(Hz) of a white floor with a flicker corner, behind one pole."""
+    return np.sqrt(floor ** 2 * (1 + corner / frequency) / (1 + (frequency / pole) ** 2))
+
+
+def one_pole_power(floor, pole, low, high, corner=0.0):
+    white = floor ** 2 * pole * (math.atan(high / pole) - math.atan(low / pole))
+    if not corner:
+        return white
+    return white + floor ** 2 * corner * (math.log(high / low) - 0.5 * math.log((1 + (high / pole) ** 2)
+                                                                              / (1 + (low / pole) ** 2)))
+
+
+def test_white_noise_behind_one_pole_integrates_to_its_full_power():
+    total, below = params.psd_integral(DECADES, one_pole(DECADES, 10e-9, 100e6), 10e6)
+    # the band below the start at the density there, which is flat
+    assert below == pytest.approx(1e-16 * 10e6, rel=0.011)
+    assert total == pytest.approx(one_pole_power(10e-9, 100e6, 0, 1e11), rel=0.005)
+
+
+def test_flicker_noise_below_the_start_is_left_out():
+    density = one_pole(DECADES, 10e-9, 100e6, corner=1e6)
+    total, below = params.psd_integral(DECADES, density, 10e6)
+    floor = 1e-16 * (1 + 1e6 / 10e6) / (1 + 0.01)
+    assert total == pytest.approx(floor * 10e6 + one_pole_power(10e-9, 100e6, 10e6, 1e11, corner=1e6), rel=0.005)
+    thermal = one_pole_power(10e-9, 100e6, 0, 1e11)
+    everything = params.psd_integral(DECADES, density, 1e3)[0]
+    assert abs(total / thermal - 1) < 0.025 < everything / thermal - 1
+
+
+def test_power_law_spectra_integrate_exactly():
+    frequency = np.array([1e6, 1e7, 1e8])
+    total, below = params.psd_integral(frequency, np.sqrt(1e-10 / frequency), 1e6)
+    assert total - below == pytest.approx(1e-10 * math.log(100))
+    total, below = params.psd_integral(frequency, 1e-8 * 1e6 / frequency, 3e6)
+    assert below == pytest.approx(1e-16 / 9 * 3e6)
+    assert total - below == pytest.approx(1e-16 * 1e12 * (1 / 3e6 - 1 / 1e8))
+
+
+@pytest.mark.parametrize("start", [1e2, 1e11])
+def test_start_outside_the_spectrum_fails(start):
+    with pytest.raises(MeasurementError):
+        params.psd_integral(DECADES, one_pole(DECADES, 10e-9, 100e6), start)
+
+
+SUMMARY = CASES / "noise_summary.raw"
+
+
+def test_summary_sums_every_devices_sources_and_skips_its_own_total():
+    # trimmed from int1's summary at tt: an OTA device, a switch, the bias cell's OSDI
+    # resistor and a built-in resistor of ota2
+    total, sources = params.read_summary(SUMMARY)
+    assert total == pytest.approx(1.073134467013679e-04 ** 2)
+    assert sorted(sources) == ["n.xbias.xrc.nr1", "n.xint1.xota.x0.nsg13_lv_nmos", "n.xint1.xt2p.nsg13_lv_nmos",
+                               "r.xint2.xamp.xcsn.r1"]
+    ota = sources["n.xint1.xota.x0.nsg13_lv_nmos"]
+    assert len(ota) == 16
+    # the device's own total in the file is 1.29 V
+    assert math.sqrt(sum(power for _, power in ota)) == pytest.approx(6.92265e-6, rel=1e-5)
+    assert "body 1/f noise" in dict(sources["n.xbias.xrc.nr1"])
+    assert dict(sources["r.xint2.xamp.xcsn.r1"])["thermal"] == pytest.approx(4.832078899972653e-12 ** 2)
+
+
+def test_summary_groups_by_stage_and_flicker():
+    _, sources = params.read_summary(SUMMARY)
+    groups = params.noise_groups(sources, "xint1", "xint1.xota")
+    assert math.sqrt(groups["ota"]) == pytest.approx(6.92265e-6, rel=1e-5)
+    assert math.sqrt(groups["switch"]) == pytest.approx(1.455261e-05, rel=1e-5)
+    assert math.sqrt(groups["other"]) == pytest.approx(2.628638e-08, rel=1e-5)
+    flicker = 6.194321805653578e-07 ** 2 + 9.420892477795478e-14 ** 2 + 1.565111349291950e-09 ** 2
+    assert groups["flicker"] == pytest.approx(flicker)
+
+
+def test_noisy_bench_element_fails():
+    with pytest.raises(MeasurementError, match="rrp"):
+        params.noise_groups({"rrp": [("thermal", 1e-12)]}, "xint1", "xint1.xota")
+
+
+def write_summary(path, total, parts):
+    names = ["onoise_total"] + [f"onoise_total_{device}" for device in parts]
+    names += [f"onoise_total_{device}_{source}" for device, sources in parts.items() for source in sources]
+    values = [total] + [1.0] * len(parts) + [value for sources in parts.values() for value in sources.values()]
+    lines = ["Title: * case", "Plotname: Integrated Noise", "Flags: real", f"No. Variables: {len(names)}",
+             "No. Points: 1", "Variables:"]
+    lines += [f"\t{number}\tv({name})\tvoltage" for number, name in enumerate(names)]
+    lines += ["Values:", f" 0\t{values[0]:.15e}"] + [f"\t{value:.15e}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_sampled_noise_refers_the_ci_noise_to_the_input(tmp_path):
+    # 10 nV/sqrt(Hz) up to 1 GHz is 1e-7 V^2 across Ci, 0.99e-7 of it above 10 MHz
+    frequency = np.logspace(6, 9, 31)
+    write_table(tmp_path / "noise.dat", ["frequency", "onoise_spectrum"], [frequency, np.full(31, 1e-8)])
+    above = 0.99e-7
+    write_summary(tmp_path / "parts.raw", math.sqrt(above),
+                  {"n.xint1.xota.x1.nsg13_lv_nmos": {"idid": math.sqrt(0.6 * above), "flicker": 0.0},
+                   "n.xint1.xt2p.nsg13_lv_nmos": {"idid": math.sqrt(0.3 * above)},
+                   "n.xbias.xm1.nsg13_lv_nmos": {"idid": math.sqrt(0.09 * above),
+                                                 "flicker": math.sqrt(0.01 * above)}})
+    found = params.sampled_noise(tmp_path / "noise.dat", tmp_path / "parts.raw", "xint1", "xint1.xota",
+                                 10e6, 0.5, 1.6e-8)
+    assert found["ci"] == pytest.approx(math.sqrt(1e-7))
+    assert found["total"] == pytest.approx(math.sqrt(1e-7 / 0.25 + 1.6e-8))
+    assert found["sampling"] == pytest.approx(math.sqrt(1.6e-8))
+    assert found["ota"] == pytest.approx(math.sqrt(0.6 * 4e-7))
+    assert found["switch"] == pytest.approx(math.sqrt(0.3 * 4e-7))
+    assert found["other"] == pytest.approx(math.sqrt(0.1 * 4e-7))
+    assert found["flicker"] == pytest.approx(0.01)
+    assert found["below"] == pytest.approx(0.01)
+
+
+def test_summary_that_disagrees_with_the_spectrum_fails(tmp_path):
+    frequency = np.logspace(6, 9, 31)
+    write_table(tmp_path / "noise.dat", ["frequency", "onoise_spectrum"], [frequency, np.full(31, 1e-8)])
+    write_summary(tmp_path / "parts.raw", math.sqrt(0.8e-7), {"n.xint1.xt2p.nsg13_lv_nmos": {"idid": math.sqrt(0.8e-7)}})
+    with pytest.raises(MeasurementError, match="summary"):
+        params.sampled_noise(tmp_path / "noise.dat", tmp_path / "parts.raw", "xint1", "xint1.xota",
+                             10e6, 0.5, 1.6e-8)
+
+
+def test_flicker_noise_above_the_start_fails(tmp_path):
+    frequency = np.logspace(6, 9, 31)
+    write_table(tmp_path / "noise.dat", ["frequency", "onoise_spectrum"], [frequency, np.full(31, 1e-8)])
+    above = 0.99e-7
+    write_summary(tmp_path / "parts.raw", math.sqrt(above),
+                  {"n.xint1.xota.x1.nsg13_lv_nmos": {"idid": math.sqrt(0.9 * above), "flicker": math.sqrt(0.1 * above)}})
+    with pytest.raises(MeasurementError, match="flicker"):
+        params.sampled_noise(tmp_path / "noise.dat", tmp_path / "parts.raw", "xint1", "xint1.xota",
+                             10e6, 0.5, 1.6e-8)
+
+
+# the DC closure deck
+
+def test_loop_deck_takes_the_shared_prerun_and_repeats_none_of_it():
+    text = (ROOT / "benches" / "blocks" / "loop_dc.sp").read_text()
+    shared = (ROOT / "benches" / "prerun.inc").read_text().split(".control", 1)[0]
+    include = text.find(".include $ROOT/benches/prerun.inc")
+    assert 0 <= include < text.find(".control", text.find(".endc"))
+    names = lambda netlist: {line.split()[0].lower() for line in netlist.splitlines()
+                             if line.strip() and line[0].isalpha()}
+    own = "\n".join(part.split(".endc")[-1] for part in text.split(".control"))
+    assert names(own) and not names(own) & names(shared)
+
+
+def test_loop_deck_makes_every_bench_resistor_noiseless():
+    text = (ROOT / "benches" / "blocks" / "loop_dc.sp").read_text()
+    shared = (ROOT / "benches" / "prerun.inc").read_text().split(".control", 1)[0]
+    silenced = set()
+    for names in re.findall(r"^foreach bench (.+)$", text, re.MULTILINE):
+        silenced.update(names.split())
+    for line in (shared + text).splitlines():
+        words = line.split()
+        if words and words[0][0] in "rR" and not line.startswith("*"):
+            assert "noisy=0" in words or words[0].lower() in silenced, line
 
 
 # capacitors

@@ -17,7 +17,7 @@ def element_names(netlist):
             if line.strip() and line[0].isalpha()}
 
 
-@pytest.mark.parametrize("bench", ["gain", "psrr", "stab1"])
+@pytest.mark.parametrize("bench", ["gain", "stab1"])
 def test_every_closure_path_the_control_moves_is_in_the_netlist(bench):
     netlist, control = sections(PRERUN.read_text())
     own = (BENCHES / f"{bench}.sp").read_text().split(".control", 1)[0]
@@ -40,7 +40,7 @@ def test_the_loops_are_closed_as_they_were_opened():
         assert any(position > opened for position in closes), name
 
 
-@pytest.mark.parametrize("bench", ["gain", "psrr", "stab1"])
+@pytest.mark.parametrize("bench", ["gain", "stab1"])
 def test_bench_includes_the_prerun_ahead_of_its_control(bench):
     text = (BENCHES / f"{bench}.sp").read_text()
     include = text.find(".include $ROOT/benches/prerun.inc")
@@ -50,7 +50,7 @@ def test_bench_includes_the_prerun_ahead_of_its_control(bench):
         assert re.search(rf"^\.param {name} = ", text[:include], re.MULTILINE), name
 
 
-@pytest.mark.parametrize("bench", ["gain", "psrr", "stab1"])
+@pytest.mark.parametrize("bench", ["gain", "stab1"])
 def test_bench_repeats_no_element_of_the_prerun(bench):
     shared = element_names(sections(PRERUN.read_text())[0])
     own = element_names((BENCHES / f"{bench}.sp").read_text().split(".control", 1)[0])

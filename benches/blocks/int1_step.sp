@@ -3,6 +3,13 @@
 .include $ROOT/assembly/int2.sp
 .options klu
 
+* solver
+* The model is compared with the whole-modulator dc deck, so this deck takes its reltol and
+* trtol. Against a reltol of 1e-4 they halve the run and move the 0.6 V step's settling time
+* by 0.2 ns at tt and 0.5 ns at ff_cold. Gear integration stays, because with the dc deck's
+* damped trapezoidal rule the test comparator took -30 uV for a positive input.
+.options reltol=1e-3 trtol=14
+
 .param vcm = {vdd / 2}
 .param ramp = 20n
 
@@ -57,6 +64,7 @@ CTQ tq 0 15f
 CTQB tqb 0 15f
 
 .save v(clk) v(p1) v(p1d) v(p2) v(dp) v(dn) v(pc) v(tq) v(tqb) v(cin) v(o1p) v(o1n) v(o2p) v(o2n)
+.save v(xtest.outp) v(xtest.outn)
 .save v(xint1.ainp) v(xint1.ainn) v(vcmi) v(vinp) v(vinn)
 .save v(xint1.tp) v(xint1.bp) v(xint1.tn) v(xint1.bn)
 .save v.xint1.vsrp#branch v.xint1.vsrn#branch v.xint1.vskp#branch v.xint1.vskn#branch
@@ -73,7 +81,8 @@ let isrc = v.xint1.vsrp#branch + v.xint1.vsrn#branch
 let isnk = v.xint1.vskp#branch + v.xint1.vskn#branch
 let sp_err = (v(xint1.tp) - v(xint1.bp)) - (v(vcmi) - v(vinp))
 let sn_err = (v(xint1.tn) - v(xint1.bn)) - (v(vcmi) - v(vinn))
-wrdata step.dat v(clk) v(p1) v(p1d) v(p2) v(dp) v(dn) v(pc) v(tq) v(tqb) v(cin) od od2 vid isrc isnk sp_err sn_err
+let tdiff = v(xtest.outp) - v(xtest.outn)
+wrdata step.dat v(clk) v(p1) v(p1d) v(p2) v(dp) v(dn) v(pc) v(tq) v(tqb) tdiff v(cin) od od2 vid isrc isnk sp_err sn_err
 let points = length(time)
 echo "points = $&points"
 .endc

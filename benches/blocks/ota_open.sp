@@ -2,6 +2,13 @@
 .param vcm = {vdd / 2}
 .param vcmi = {vcm - 0.3}
 
+* solver
+* With the enhancer disabled its tails are off and its inner nodes float, and at ss_cold two
+* points of that sweep fell back to a transient op, 17 of the deck's 21 CPU-s. A 0.1 nS
+* shunt on every node keeps them converging and moves Gm, Iomax and the threshold by less
+* than 0.01 %.
+.options rshunt=1e10
+
 * supply and bias
 VVDD vdd 0 {vdd}
 IREF vdd iref 10u
