@@ -231,6 +231,37 @@ that GDS in CI: every part of an N+ area outside a well lies within 20 µm of
 a substrate tie (LU.b), and the space beside a wide line on Metal1 to Metal5
 and TopMetal2.
 
+Real-number model and readout
+-----------------------------
+
+Long records (the SNDR over 65,536 cycles, the DC transfer) cannot be run in
+transistors, so a real-number model in ``model/`` runs them in Verilator.
+Each cycle, int1 samples the input with the p1 sampling error that the
+transistors show for that input level and previous decision. In p2 the
+charge redistribution puts a step dVi(0+) on the OTA's input, which then
+slews at the OTA's current (plus the enhancer's once the input is above its
+threshold and its turn-on delay has passed) until it is inside Vdmax, and
+then settles exponentially, as the two-region model of the reference paper
+has it (Energy Efficiency in Slew-Rate Enhanced Single-Stage OTAs for
+Switched-Capacitor Applications, Section 2.1, Eq. 1). The residue at the end
+of the transfer is the settling error. The finite gain enters through the
+input that the OTA needs to hold each output level, the integral of 1/A over
+the measured incremental gain curve. int2 and the comparator follow the same
+pattern, and each integrator adds seeded Gaussian noise of the size that
+.noise gives (an estimate, since ngspice has no periodic noise analysis).
+
+Every parameter is measured at the run's own corner by three short block
+decks in ``benches/blocks/``: ota1 and ota2 open loop for Iod(Vid), Gm,
+Iomax and Vdmax; int1 and int2 in their DC-closed integrating phase for the
+gain curves, offsets and noise; and the clocked int1 with its clock
+generator for step responses of 0.1 to 0.6 V with the enhancer on and off,
+the enhancer's threshold and delays, the sampling error and a second
+comparator on small inputs. Nothing is fitted to a loop-level figure.
+
+The readout takes DOUT on the CLK fall, half a period after the decision,
+and counts ones over 256-bit windows. A 256-cycle sum gives the input to
+1/128 of full scale, which is what a monitoring ADC reads at DC.
+
 Budgets
 -------
 
