@@ -477,3 +477,34 @@ operating point of design review V8, which converges only through gmin
 stepping and sits on an edge of that homotopy. psrr keeps its own pre-run
 until the operating points converge directly, and gain, stab1 and the
 model's loop deck share the include.
+
+Model: the first integrator clipped where its gain was 6 dB down
+----------------------------------------------------------------
+
+The first cut of the real-number model clipped int1's output at twice the
+output range that the gain bench reports, and took the finite gain as
+Vid = Vo / A(Vo) with the incremental gain at the new level. At ss_hot that
+range is 0.155 V a side, where the gain is still about 44 dB, while the loop
+swings int1 to about ±0.25 V a side at -6 dBFS. The model gave 38.9 dB of
+SNDR there with a third harmonic at -42 dBc, against 78.9 dB for the
+transistors. The clip now sits at the end of the measured gain curve, and
+the input that the OTA needs for an output level is the integral of 1/A over
+the curve, which is what an incremental gain means. The noise-free SNDR at
+ss_hot then came within 3 dB of the transistor sine.
+
+Model parameters: noise read at the output and from 1 kHz
+---------------------------------------------------------
+
+The first noise estimate integrated int1's output noise from 1 kHz to
+100 GHz with the bench's 50 Ω source resistors noisy, and gave 0.53 mV rms a
+cycle referred to the input at tt, four times the kT/C of Cs1, which left the
+model's SNDR at 72.5 dB. Three things were wrong with it. The output carries
+the virtual ground as well as the charge on Ci, which overstates the OTA's
+part by (Ci + Cs + Cp) / (Cs + Cp), about 2.1 times. Below 1 MHz the spectrum
+rises with flicker noise and the gate current's shot noise into the floating
+virtual grounds, which are not thermal noise sampled a cycle. The source
+resistors stand for the reference buffer, not the IP. The estimate now reads
+the differential voltage across Ci, integrates from 10 MHz (the flicker
+share is under 1%) with the band below counted at the 10 MHz density, and
+leaves every bench resistor noiseless: 0.25 mV rms at tt, of which 0.13 mV
+is the kT/C of Cs1.
