@@ -7,7 +7,9 @@
 .param period = 25n
 .param fin = {5 / (4096 * period)}
 .param ramp = 20n
-.param release = {4.75 * period}
+* With RST released after 4.75 periods the run at tt stopped with a time step too small
+* 89.8 us in (doc/failures.rst); one period later it runs to the end.
+.param release = {5.75 * period}
 .param tstop = {release + (64 + 4096 + 0.5) * period}
 .param vcm = {vdd / 2}
 

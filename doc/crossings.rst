@@ -156,17 +156,21 @@ through the same post reads 80.2 to 85.2 dB over eight phases).
      - ``make sine CORNER=ss_cold`` on the circuit and decks of commit
        d5355ce, ota1 extracted (73 CPU-min)
    * - tt
-     - 83.0
+     - 83.83
      - -6.02
-     - third, -87.7 dBc
-     - ``make sine CORNER=tt`` on the working tree of commit 7ad68ba with
-       ota1's CMFB refresh gates at 2u/4u, ota1 as a schematic
+     - third, -85.4 dBc
+     - ``make sine CORNER=tt`` on the circuit of commit 3284c66 (the same as
+       fb522e0's), ota1 extracted, with RST released one period later
+       (75 CPU-min)
 
 At ss_hot the present circuit gives 78.9 dB, against less than 72 dB for the
-first cut, whose third harmonic dominated the band. The run at tt on the same
-circuit stopped 89.8 µs into its 104 µs with a time step too small, 0.9 ns
-after a CLK rise (doc/failures.rst), so tt has no figure on the present
-circuit. ss_cold gives 78.65 dB, which meets the 76 dB goal there. The single-block runs that would locate the
+first cut, whose third harmonic dominated the band, and ss_cold gives
+78.65 dB, so the 76 dB goal is met at the three corners. The run at tt with
+RST released after 4.75 periods, as at ss_hot and ss_cold, stopped 89.8 µs
+into its 104 µs with a time step too small, 0.9 ns after a CLK rise
+(doc/failures.rst). Released one period later, as the deck now does, it ran
+to the end. One cycle later in the record moves the sine's phase against the
+measured window by 0.44 degrees. The single-block runs that would locate the
 first cut's ss_hot harmonic (which integrator, which phase) were not made,
 because the harmonic is now 79.8 dB below the signal. Both gaps are listed in
 ``signoff/pending``.

@@ -213,7 +213,10 @@ differential input without a stop. With ota1's schematic in place of its
 extracted netlist, the run without decision breakpoints finishes, but the
 step sequence changes with it, so this does not single out ota1. The next
 step is to save every node of the short run and to evaluate each block alone
-from its state just before 50.3 µs.
+from its state just before 50.3 µs. ``make sine CORNER=tt`` with RST released one
+period later ran to its end (83.83 dB), so the sine deck now releases RST
+after 5.75 periods. That moves the stop, as every change of the step
+sequence does, and does not remove its cause.
 
 Settle measurement: feedthrough counted as sampling error
 ---------------------------------------------------------

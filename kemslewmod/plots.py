@@ -62,7 +62,7 @@ def spectrum_plot(parameter_file):
     bits = model.sine_bits(data["parameters"])
     OUT.mkdir(parents=True, exist_ok=True)
     corner = data.get("corner", "unknown")
-    title = f"model, -6 dBFS sine at {corner}, fast mode ({data.get('source', 'source not given')})"
+    title = f"real-number model, -6 dBFS sine, {corner}, fast mode, parameters from block runs"
     return spectrum_figure(bits, OUT / f"spectrum_{corner}.png", title)
 
 
