@@ -27,5 +27,5 @@ export ROUTING_LAYER_ADJUSTMENT = 0.3
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Decap cells placed before detailed routing broke it, so fill with plain cells only.
+# fill cells only, without decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
