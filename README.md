@@ -207,7 +207,12 @@ parameter extraction at tt), the sndr bench 70 to 79 CPU-s a corner (the
 extraction, then about 1 s of Verilator), its planted fault the same again
 at four corners, the logic bench about 25 CPU-s and the flow about 70 CPU-s.
 The run of commit f423c0f before them took 164.9 CPU-min and failed on one
-psrr run, whose operating point did not converge (doc/failures.rst).
+psrr run, whose operating point did not converge (doc/failures.rst). The run of
+commit 2c9c1ba, which changed documents, plots and the sine deck (which no
+row uses), passed again on an otherwise idle machine in 30 min 8 s and
+186.9 CPU-min (11,137 s user, 75 s system), with the same table, so the
+budget is left with about 13 CPU-min of margin and the run-to-run spread of
+the CPU time is about 16 CPU-min.
 
 ## Real-number model
 
