@@ -392,13 +392,143 @@ def test_start_outside_the_spectrum_fails(start):
         params.psd_integral(DECADES, one_pole(DECADES, 10e-9, 100e6), start)
 
 
-SUMMARY = CASES / "noise_summary.raw"
+# int1's integrated-noise summary at tt in ngspice's ASCII raw form, trimmed to four devices
+SUMMARY_TEXT = """\
+Title: * kemslewmod model parameters: both integrators in dc closure after the shared clocked pre-run, gain against output level, offset and thermal noise
+Date: Fri Dec 25 19:57:42  2026
+Command: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970
+Plotname: Integrated Noise
+Flags: real
+No. Variables: 56
+No. Points: 1
+Variables:
+	0	v(onoise_total_r.xint2.xamp.xcsn.r1_thermal)	voltage
+	1	v(inoise_total)	voltage
+	2	v(inoise_total_n.xbias.xrc.nr1)	voltage
+	3	v(inoise_total_n.xbias.xrc.nr1_body 1/f noise)	voltage
+	4	v(inoise_total_n.xbias.xrc.nr1_body thermal noise)	voltage
+	5	v(inoise_total_n.xbias.xrc.nr1_end 1 parasitic shot noise)	voltage
+	6	v(inoise_total_n.xbias.xrc.nr1_end 1 resistance thermal noise)	voltage
+	7	v(inoise_total_n.xbias.xrc.nr1_end 2 parasitic shot noise)	voltage
+	8	v(inoise_total_n.xbias.xrc.nr1_end 2 resistance thermal noise)	voltage
+	9	v(inoise_total_r.xint2.xamp.xcsn.r1)	voltage
+	10	v(inoise_total_r.xint2.xamp.xcsn.r1_1overf)	voltage
+	11	v(inoise_total_r.xint2.xamp.xcsn.r1_thermal)	voltage
+	12	v(onoise_total)	voltage
+	13	v(onoise_total_n.xbias.xrc.nr1)	voltage
+	14	v(onoise_total_n.xbias.xrc.nr1_body 1/f noise)	voltage
+	15	v(onoise_total_n.xbias.xrc.nr1_body thermal noise)	voltage
+	16	v(onoise_total_n.xbias.xrc.nr1_end 1 parasitic shot noise)	voltage
+	17	v(onoise_total_n.xbias.xrc.nr1_end 1 resistance thermal noise)	voltage
+	18	v(onoise_total_n.xbias.xrc.nr1_end 2 parasitic shot noise)	voltage
+	19	v(onoise_total_n.xbias.xrc.nr1_end 2 resistance thermal noise)	voltage
+	20	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos)	voltage
+	21	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos_flicker)	voltage
+	22	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos_flicker)	voltage
+	23	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos_ibd)	voltage
+	24	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos_ibs)	voltage
+	25	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos_idid)	voltage
+	26	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos_ididedge)	voltage
+	27	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos_igd)	voltage
+	28	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos_igig)	voltage
+	29	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos_igs)	voltage
+	30	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos_rbulk)	voltage
+	31	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos_rdrain)	voltage
+	32	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos_rgate)	voltage
+	33	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos_rjund)	voltage
+	34	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos_rjuns)	voltage
+	35	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos_rsource)	voltage
+	36	v(onoise_total_n.xint1.xota.x0.nsg13_lv_nmos_rwell)	voltage
+	37	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos)	voltage
+	38	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos_flicker)	voltage
+	39	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos_flicker)	voltage
+	40	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos_ibd)	voltage
+	41	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos_ibs)	voltage
+	42	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos_idid)	voltage
+	43	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos_ididedge)	voltage
+	44	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos_igd)	voltage
+	45	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos_igig)	voltage
+	46	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos_igs)	voltage
+	47	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos_rbulk)	voltage
+	48	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos_rdrain)	voltage
+	49	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos_rgate)	voltage
+	50	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos_rjund)	voltage
+	51	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos_rjuns)	voltage
+	52	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos_rsource)	voltage
+	53	v(onoise_total_n.xint1.xt2p.nsg13_lv_nmos_rwell)	voltage
+	54	v(onoise_total_r.xint2.xamp.xcsn.r1)	voltage
+	55	v(onoise_total_r.xint2.xamp.xcsn.r1_1overf)	voltage
+Values:
+ 0	4.832078899972653e-12
+	2.261256016068293e+01
+	3.474972933402010e-03
+	3.625384909592323e-04
+	3.431864593799856e-03
+	0.000000000000000e+00
+	2.853789843652166e-04
+	0.000000000000000e+00
+	2.913193715600815e-04
+	9.032755606058028e-07
+	0.000000000000000e+00
+	9.032755606058028e-07
+	1.073134467013679e-04
+	3.431864593799856e-03
+	1.565111349291950e-09
+	2.605643741981206e-08
+	0.000000000000000e+00
+	2.167963790180283e-09
+	0.000000000000000e+00
+	2.210457946951520e-09
+	1.286514512494213e+00
+	0.000000000000000e+00
+	6.194321805653578e-07
+	8.816720869626131e-11
+	0.000000000000000e+00
+	6.090068321809690e-06
+	0.000000000000000e+00
+	3.222479460069331e-09
+	3.227633732503657e-06
+	1.064869717839413e-10
+	0.000000000000000e+00
+	0.000000000000000e+00
+	1.812633333676932e-07
+	0.000000000000000e+00
+	0.000000000000000e+00
+	0.000000000000000e+00
+	0.000000000000000e+00
+	3.131333172253689e+00
+	0.000000000000000e+00
+	9.420892477795478e-14
+	1.416885254341038e-09
+	1.418727045726845e-09
+	1.454029446281880e-05
+	0.000000000000000e+00
+	1.326671779511169e-07
+	1.764884129384497e-07
+	1.328389356389263e-07
+	0.000000000000000e+00
+	0.000000000000000e+00
+	5.402465513521804e-07
+	0.000000000000000e+00
+	0.000000000000000e+00
+	0.000000000000000e+00
+	0.000000000000000e+00
+	4.832078899972653e-12
+	0.000000000000000e+00
+"""
 
 
-def test_summary_sums_every_devices_sources_and_skips_its_own_total():
+@pytest.fixture
+def summary(tmp_path):
+    path = tmp_path / "noise_summary.raw"
+    path.write_text(SUMMARY_TEXT)
+    return path
+
+
+def test_summary_sums_every_devices_sources_and_skips_its_own_total(summary):
     # trimmed from int1's summary at tt: an OTA device, a switch, the bias cell's OSDI
     # resistor and a built-in resistor of ota2
-    total, sources = params.read_summary(SUMMARY)
+    total, sources = params.read_summary(summary)
     assert total == pytest.approx(1.073134467013679e-04 ** 2)
     assert sorted(sources) == ["n.xbias.xrc.nr1", "n.xint1.xota.x0.nsg13_lv_nmos", "n.xint1.xt2p.nsg13_lv_nmos",
                                "r.xint2.xamp.xcsn.r1"]
@@ -410,8 +540,8 @@ def test_summary_sums_every_devices_sources_and_skips_its_own_total():
     assert dict(sources["r.xint2.xamp.xcsn.r1"])["thermal"] == pytest.approx(4.832078899972653e-12 ** 2)
 
 
-def test_summary_groups_by_stage_and_flicker():
-    _, sources = params.read_summary(SUMMARY)
+def test_summary_groups_by_stage_and_flicker(summary):
+    _, sources = params.read_summary(summary)
     groups = params.noise_groups(sources, "xint1", "xint1.xota")
     assert math.sqrt(groups["ota"]) == pytest.approx(6.92265e-6, rel=1e-5)
     assert math.sqrt(groups["switch"]) == pytest.approx(1.455261e-05, rel=1e-5)
