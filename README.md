@@ -212,7 +212,9 @@ commit 2c9c1ba, which changed documents, plots and the sine deck (which no
 row uses), passed again on an otherwise idle machine in 30 min 8 s and
 186.9 CPU-min (11,137 s user, 75 s system), with the same table, so the
 budget is left with about 13 CPU-min of margin and the run-to-run spread of
-the CPU time is about 16 CPU-min.
+the CPU time is about 16 CPU-min. The run of commit 899f0bb, whose only change
+since is a test input moved into its test, passed in 28 min 14 s and
+181.2 CPU-min (10,801 s user, 72 s system), with the same table.
 
 ## Real-number model
 
