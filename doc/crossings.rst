@@ -106,7 +106,8 @@ leaking (doc/failures.rst), and is still short of the 50 dB row. A gain run in
 the slow mode there gave 48.7 dB with the output common mode 28.6 mV low
 (``--at slow=1``, same commit), because the slow mode's folding sinks sit at
 their knee (design review V4), and the case is listed in
-``signoff/pending``.
+``signoff/pending``. tt devices at 1.08 V and 105 C also fail the 50 dB row in the
+slow mode.
 
 At ff_slow_passives the gain bench of fb522e0 gave no figure in the fast
 mode. The pre-run finished, and the closed-loop operating point after it

@@ -649,8 +649,10 @@ Curves
 
 .. figure:: plots/settle_tt.png
 
-   int1's 0.6 V step at tt in the fast mode with the enhancer on and off,
-   from the settle bench with ota1 extracted (``make plots``).
+   int1's 0.6 V step, from -0.3 V to +0.3 V differential, at tt in the fast
+   mode with the enhancer on and off, from the settle bench with ota1
+   extracted (``make plots``). A step that ends beyond int1's output range
+   settles later, and the row does not cover it.
 
 .. figure:: plots/gain_curve.png
 

@@ -140,8 +140,8 @@ points had to move one level up.
 First integrator
 ----------------
 
-The first OTA settles a 0.6 V differential step into 0.6 mV within 10 ns of
-the CLK fall at every corner. The budget splits that time into the phase and
+The first OTA settles a 0.6 V differential step, from -0.3 V to +0.3 V, into
+0.6 mV within 10 ns of the CLK fall at every corner. The budget splits that time into the phase and
 switch delay, the slewing carried by the enhancer and the linear settling of
 the OTA.
 
@@ -161,8 +161,9 @@ Gain. The gain is set by the folding node conductance (the sinks at L = 2 µm,
 the CMFB sinks at L = 1 µm and the input pair) against the cascode's own
 gain. At 1.08 V and 105 C the four stacked devices need about 0.65 V of
 saturation voltage together, which leaves little more than 0.2 V a side for
-the output. We kept the gain above the 50 dB of the specification in both
-modes at every corner and did not reach our own goal of 52 dB, nor the
+the output. The gain meets the specification's 50 dB in both modes at the
+four sign-off corners. In the slow mode at 1.08 V and 105 C it fails with ff
+and with tt devices (listed). We did not reach our own goal of 52 dB, nor the
 0.26 V output range, at ss_hot. The attempts are listed in the design
 review.
 

@@ -240,8 +240,9 @@ figures are in the README.
        (52 dB at ss_hot but no settling margin), two-density level
        generators (the slow-mode gain fell). A level that holds in both
        modes needs the SLOW state inside ota1, which is a new port. The
-       gain row itself holds at every corner in both modes (50.13 dB worst,
-       ss_hot in the slow mode). The same knee leaves the slow mode at
+       gain row holds at the four sign-off corners in both modes (50.13 dB
+       worst, ss_hot in the slow mode), and fails in the slow mode at 1.08 V
+       and 105 C with ff and tt devices. The same knee leaves the slow mode at
        48.7 dB at the crossing of ff devices, 1.08 V and 105 C, where two
        more attempts, run with 4u clamps, did not reach 50 dB (CMFB devices
        at L = 2 µm, 49.2 dB; folding sinks at L = 3 µm, 49.3 dB with the

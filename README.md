@@ -160,7 +160,7 @@ settling at ss_hot and 0.06 dB of gain at ss_hot in the slow mode.
 ![int1 step with the enhancer on and off](doc/plots/settle_tt.png)
 
 The plot shows int1's differential output through the full-scale step of the
-settle bench at tt in fast mode, with the enhancer on and off, on ota1's
+settle bench, from -0.3 V to +0.3 V differential, at tt in fast mode, with the enhancer on and off, on ota1's
 extracted netlist (`make plots` on the circuit of commit fb522e0, which writes
 the PNG). With the enhancer the step is in the 0.6 mV band after 8.5 ns,
 against 12.6 ns without it. It overshoots by about 150 mV first, because the
