@@ -8,8 +8,8 @@ XIN ?= 0.3
 SLOW ?= 0
 SINE_OUT ?= build/signoff/sine.$(CORNER)
 CROSSINGS := signoff/crossings/kemslewmod.toml
-CROSSING_CORNERS := ss_cold,ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives
-CROSSING_BENCHES := gain stab2 startup
+CROSSING_CORNERS := ss_cold,ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives,ff_hot_high,tt_hot_high,ss_hot_high
+CROSSING_BENCHES := gain stab2 startup settle
 JOBS ?= 1
 
 .PHONY: help check test pytest signoff pending sim sine crossings timing plots results clean layout rules layout_plot linearity
@@ -84,7 +84,7 @@ sine: layout
 	  | tee build/sine.$(CORNER).log
 	@grep -q "sndr_db=" build/sine.$(CORNER).log
 
-# shortest bench of ota1, of ota2 and of the whole modulator at each crossing, fast mode,
+# shortest bench of ota1, of ota2 and of the whole modulator, and int1's settling, at each crossing, fast mode,
 # outside CI. A row missed at a crossing does not stop the loop; a bench that printed
 # nothing at a corner fails the target.
 crossings: layout
