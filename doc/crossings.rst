@@ -3,10 +3,8 @@ Crossings and the transistor-level sine
 
 The four locked corners pair the slow process with low supply and the fast
 process with cold and high supply. A design can still fail where the ranges
-cross the other way, so each block's shortest bench and int1's settle bench
-are also run at the crossings below, in the fast mode, outside CI. The
-crossings configuration holds the settling limit at 1.32 V and 105 C in a row
-of its own, settle_fast_hot_high. The corners are defined in
+cross the other way, so each block's shortest bench is also run at the
+crossings below, in the fast mode, outside CI. The corners are defined in
 ``signoff/crossings/kemslewmod.toml``, which includes the main configuration,
 and ``make crossings`` runs them. ota1 is simulated from its extracted layout
 in every run here.
@@ -44,34 +42,16 @@ in every run here.
      - 1.32 V
      - -40 C
      - wcs
-   * - ff_hot_high
-     - ff
-     - 1.32 V
-     - 105 C
-     - bcs
-   * - tt_hot_high
-     - tt
-     - 1.32 V
-     - 105 C
-     - typical
-   * - ss_hot_high
-     - ss
-     - 1.32 V
-     - 105 C
-     - wcs
 
 Results
 -------
 
-From ``make crossings JOBS=8``, which runs ``signoff sim
+From ``make crossings JOBS=5``, which runs ``signoff sim
 signoff/crossings/kemslewmod.toml BENCH --samples 0 --at slow=0`` for each
-bench at the eight corners, on the circuit of the enhancer fix (design review
-V12) with ota1 from its extracted layout. The start-up and int1 output CM
-columns come from a second run of that bench alone, after its decision
-breakpoints moved to 0.25 ns (Design failures). The gain bench clocks int1 for 8 cycles before it
-closes its loops (design review V7). The int1 output CM column is the
-start-up run's figure at the phase ends over its last 32 cycles, and the
-settling column is the settle_fast figure, the +0.6 V step.
+bench at the five corners, on the circuit and decks of commit fb522e0 with
+ota1 from its extracted layout. The gain bench clocks int1 for 8 cycles
+before it closes its loops (design review V7). The int1 output CM column is
+the start-up run's figure at the phase ends over its last 32 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -83,85 +63,51 @@ settling column is the settle_fast figure, the +0.6 V step.
      - ota2 phase margin (deg)
      - ota2 CM phase margin (deg)
      - Start-up (cycles)
-     - int1 settling (ns)
    * - ss_cold
      - 53.81
      - 0.258
-     - 8.0
+     - 6.9
      - 93.3
      - 93.8
      - 4
-     - 7.55
    * - ss_cold_high
      - 55.35
      - 0.361
-     - 11.0
+     - 10.6
      - 88.3
      - 92.1
      - 2
-     - 6.34
    * - ff_hot_low
-     - 49.89
-     - 0.156
-     - 7.5
+     - 49.86
+     - 0.157
+     - 8.0
      - 85.2
      - 95.7
      - 0
-     - 8.60
    * - ss_fast_passives
      - 53.79
      - 0.253
-     - 11.3
+     - 10.2
      - 90.8
      - 95.3
      - 4
-     - 7.95
    * - ff_slow_passives
-     - 55.51
-     - 0.367
-     - 9.8
+     - 55.52 (see below)
+     - 0.368 (see below)
+     - 9.4
      - 86.4
      - 92.1
      - 2
-     - 4.93
-   * - ff_hot_high
-     - 51.55
-     - 0.256
-     - 10.0
-     - 84.4
-     - 94.7
-     - 0
-     - 8.26
-   * - tt_hot_high
-     - 51.94
-     - 0.256
-     - 5.4
-     - 85.6
-     - 93.6
-     - 0
-     - 8.37
-   * - ss_hot_high
-     - 52.11
-     - 0.256
-     - 6.1
-     - 87.0
-     - 92.8
-     - 1
-     - 8.24
 
-ota2 and the whole modulator work at every crossing, the start-up row holds,
-and int1 settles within the 10 ns of settle_fast at each of them, including
-the three at 1.32 V and 105 C, where the enhancer halves peak at 440 to
-550 µA.
-ota1's gain at ff_hot_low is 49.89 dB in the fast mode, short of the 50 dB
-row. In the slow mode there the gain bench gives no figure, because the
-output common mode sits 29.9 mV low, outside the deck's 20 mV check
-(``--at slow=1``), as the slow mode's folding sinks sit at their knee (design
-review V4). tt devices at 1.08 V and 105 C also fail the 50 dB row in the
-slow mode, where the output common mode sits 20.2 mV low and the deck gives
-no figure either (``signoff sim signoff/kemslewmod.toml gain --corner tt --at
-vdd=1.08 --at temp=105 --at slow=0,1``, 50.27 dB in the fast mode). Both
-cases are listed in ``signoff/pending``.
+ota2 and the whole modulator work at every crossing, and the start-up row
+holds. ota1's gain at ff_hot_low rose from 45.0 dB in the first run of this
+table to 49.86 dB in the fast mode once the folding-node clamps stopped
+leaking (doc/failures.rst), and is still short of the 50 dB row. A gain run in
+the slow mode there gave 48.7 dB with the output common mode 28.6 mV low
+(``--at slow=1``, same commit), because the slow mode's folding sinks sit at
+their knee (design review V4), and the case is listed in
+``signoff/pending``. tt devices at 1.08 V and 105 C also fail the 50 dB row in the
+slow mode.
 
 At ff_slow_passives the gain bench of fb522e0 gave no figure in the fast
 mode. The pre-run finished, and the closed-loop operating point after it

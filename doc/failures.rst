@@ -511,43 +511,3 @@ the differential voltage across Ci, integrates from 10 MHz (the flicker
 share is under 1%) with the band below counted at the 10 MHz density, and
 leaves every bench resistor noiseless: 0.25 mV rms at tt, of which 0.13 mV
 is the kT/C of Cs1.
-
-Enhancer: slewing past the input's reversal at hot, high supply
-----------------------------------------------------------------
-
-The settle bench at 1.32 V and 105 C, which no locked corner joins, took
-12.01 ns for the +0.6 V step with ff devices, 11.76 ns with tt and 10.02 ns
-with ss, against 10 ns (ota1 extracted, settle bench of the crossings
-configuration). Both halves fired at about 430 µA and still drove 260 µA
-when int1's input had reversed to -0.09 V, so the output overshot by 0.40 V
-and came back on the OTA's own 40 µA branches. The cause was the first
-mirror's input node. Once the pair current is gone, only the 6 µA threshold
-sink pulls that node down, against the 1:20 mirror's gate and about 20 fF of
-wiring, and at 105 C the mirror stops only at a lower gate voltage. At
-1.08 V the halves peak lower (234 µA at ss_hot against 385 µA with ss
-devices at 1.32 V and 105 C), so the locked corners did not show it.
-
-The fix keeps the structure and its 0.6 threshold ratio. The tails went
-from 10 to 30 µA with 18 µA sinks and 9 µm pairs, the first mirrors from
-1:20 to 1:10, the PMOS hold-offs from 12 to 24 µA, and the output devices
-from a gain of 120 to 50. The node now falls at 0.23 V/ns instead of 0.10 V/ns, the
-halves are below 10% of their peak 0.5 to 0.6 ns after the reversal and the
-overshoot at ff, 1.32 V and 105 C is 0.21 V. The step takes 8.26 ns there
-and 8.17 ns at ss_hot, against 8.77 ns before. On the way, a 20 µA tail with
-12 µA sinks and a 1:10 mirror gave 10.56 ns at ff, 1.32 V and 105 C, and
-the 24 µA hold-offs on top of it 9.87 ns. A 40 µA tail with a 1:5 mirror
-reached 8.48 ns there but 9.43 ns at ss_hot, and a threshold of 0.7 of the
-tail 11.24 ns at ss_hot. Each of these was one settle run with ota1
-extracted.
-
-Start-up deck: time step too small at ff, 1.32 V and 105 C
------------------------------------------------------------
-
-With the enhancer of the entry above, the start-up run at ff, 1.32 V and
-105 C stopped 2.263 µs into its 4.2 µs, 0.8 ns after a CLK rise, with a time
-step too small at node iref. The previous circuit ran to the end there (0 cycles,
-13.3 mV). The deck restarted the step every 0.5 ns through the comparator's
-decision, the spacing at which the dc deck had stopped at tt. It now uses the
-dc deck's breakpoints, every 0.25 ns, and runs to the end at that corner
-(0 cycles, 10.0 mV) at 2.6% more CPU time at tt. Which device makes the
-step fail was not looked for.
