@@ -86,7 +86,7 @@ sine: layout
 
 # shortest bench of ota1, of ota2 and of the whole modulator, and int1's settling, at each crossing, fast mode,
 # outside CI. A row missed at a crossing does not stop the loop; a bench that printed
-# nothing at a corner fails the target.
+# no figure at a corner, or only ngspice's reason for stopping, fails the target.
 crossings: layout
 	@mkdir -p build
 	@for bench in $(CROSSING_BENCHES); do \
@@ -96,7 +96,7 @@ crossings: layout
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	  for corner in $$(tr , ' ' <<< "$(CROSSING_CORNERS)"); do \
-	    grep -q "^$$bench $$corner.*=" build/crossings.$$bench.log || { echo "$$bench $$corner: no figures"; status=1; }; \
+	    grep -qE "^$$bench $$corner [^:]*: [a-z_][a-z0-9_]*=" build/crossings.$$bench.log || { echo "$$bench $$corner: no figures"; status=1; }; \
 	  done; \
 	done; \
 	exit $$status

@@ -3,8 +3,10 @@ Crossings and the transistor-level sine
 
 The four locked corners pair the slow process with low supply and the fast
 process with cold and high supply. A design can still fail where the ranges
-cross the other way, so each block's shortest bench is also run at the
-crossings below, in the fast mode, outside CI. The corners are defined in
+cross the other way, so each block's shortest bench and int1's settle bench
+are also run at the crossings below, in the fast mode, outside CI. The
+crossings configuration holds the settling limit at 1.32 V and 105 C in a row
+of its own, settle_fast_hot_high. The corners are defined in
 ``signoff/crossings/kemslewmod.toml``, which includes the main configuration,
 and ``make crossings`` runs them. ota1 is simulated from its extracted layout
 in every run here.
@@ -41,6 +43,21 @@ in every run here.
      - ff
      - 1.32 V
      - -40 C
+     - wcs
+   * - ff_hot_high
+     - ff
+     - 1.32 V
+     - 105 C
+     - bcs
+   * - tt_hot_high
+     - tt
+     - 1.32 V
+     - 105 C
+     - typical
+   * - ss_hot_high
+     - ss
+     - 1.32 V
+     - 105 C
      - wcs
 
 Results
@@ -108,6 +125,17 @@ the slow mode there gave 48.7 dB with the output common mode 28.6 mV low
 their knee (design review V4), and the case is listed in
 ``signoff/pending``. tt devices at 1.08 V and 105 C also fail the 50 dB row in the
 slow mode.
+
+The settle bench and the three corners at 1.32 V and 105 C came after that
+run. On the present circuit the settle bench gives 12.01 ns at ff_hot_high,
+11.76 ns at tt_hot_high and 10.02 ns at ss_hot_high for the +0.6 V step,
+against the 10 ns of settle_fast (``signoff sim
+signoff/crossings/kemslewmod.toml settle --samples 0 --corner
+ff_hot_high,tt_hot_high,ss_hot_high --at slow=0``, ota1 extracted), and the
+start-up bench gives 0 cycles and 13.3 mV at ff_hot_high. The settling miss
+is listed; its cause and a resize that mends it but stopped three CI
+simulations are in doc/failures.rst. Gain, stab2 and start-up were not run
+at the other two of these corners on this circuit.
 
 At ff_slow_passives the gain bench of fb522e0 gave no figure in the fast
 mode. The pre-run finished, and the closed-loop operating point after it

@@ -141,7 +141,8 @@ First integrator
 ----------------
 
 The first OTA settles a 0.6 V differential step, from -0.3 V to +0.3 V, into
-0.6 mV within 10 ns of the CLK fall at every corner. The budget splits that time into the phase and
+0.6 mV within 10 ns of the CLK fall at the four sign-off corners. Where
+1.32 V meets 105 C it does not (listed). The budget splits that time into the phase and
 switch delay, the slewing carried by the enhancer and the linear settling of
 the OTA.
 

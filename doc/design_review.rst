@@ -407,3 +407,10 @@ figures are in the README.
        small and ss_cold was not run, and the single-block runs that would
        locate the remaining harmonic were not made (listed; doc/crossings.rst).
      - doc/crossings.rst; ``signoff/pending``.
+   * - V12
+     - At 1.32 V and 105 C the enhancer drives 2 ns past the input's
+       reversal, so the step takes 12.0 ns at ff.
+     - critical
+     - Not met. A resize settling in 8.3 ns stopped three CI simulations
+       (Design failures).
+     - settle_fast_hot_high, ``make crossings``.

@@ -511,3 +511,40 @@ the differential voltage across Ci, integrates from 10 MHz (the flicker
 share is under 1%) with the band below counted at the 10 MHz density, and
 leaves every bench resistor noiseless: 0.25 mV rms at tt, of which 0.13 mV
 is the kT/C of Cs1.
+
+Enhancer: slewing past the input's reversal at hot, high supply (open)
+-----------------------------------------------------------------------
+
+The settle bench at 1.32 V and 105 C, which no locked corner joins, takes
+12.01 ns for the +0.6 V step with ff devices, 11.76 ns with tt and 10.02 ns
+with ss, against 10 ns (ota1 extracted, settle bench of the crossings
+configuration). Both halves fire at about 430 µA and still drive 260 µA
+when int1's input has reversed to -0.09 V, so the output overshoots by
+0.40 V and comes back on the OTA's own 40 µA branches. The cause is the first
+mirror's input node. Once the pair current is gone, only the 6 µA threshold
+sink pulls that node down, against the 1:20 mirror's gate and about 20 fF of
+wiring, and at 105 C the mirror stops only at a lower gate voltage. At
+1.08 V the halves peak lower (234 µA at ss_hot against 385 µA with ss
+devices at 1.32 V and 105 C), so the locked corners did not show it.
+
+A resize that keeps the structure and the 0.6 threshold ratio mends the
+step: 30 µA tails with 18 µA sinks and 9 µm pairs, 1:10 first mirrors, PMOS
+hold-offs of 24 µA and an output gain of 50 instead of 120. The node then
+falls at 0.23 V/ns instead of 0.10 V/ns, the halves are below 10% of their
+peak 0.5 to 0.6 ns after the reversal, and the step takes 8.26, 8.37 and
+8.24 ns at ff, tt and ss at 1.32 V and 105 C, 7.13 to 8.17 ns at the locked
+corners and at most 8.60 ns at the other crossings (settle runs with ota1
+extracted). Lighter variants, one settle run each, gave 10.56 ns at ff,
+1.32 V and 105 C (20 µA tails, 1:10 mirrors) and 9.87 ns (with 24 µA
+hold-offs). A 40 µA tail with a 1:5 mirror reached 8.48 ns there but 9.43 ns
+at ss_hot, and a threshold of 0.7 of the tail 11.24 ns at ss_hot.
+
+The resized circuit is not in the design, because its CI run failed on the
+simulator. The dc deck stopped at ff_cold in the fast mode (2.338 µs) and on
+the fifth mismatch sample at tt in the slow mode (35.7 µs), both with a time
+step too small at node iref, and the parameter extraction's DC sweep of int1
+at ss_cold started from a wrong operating point, whose first two points
+read an output near zero before it jumped to -1.07 V. The start-up deck had
+stopped the same way at ff, 1.32 V and 105 C, and ran to the end with the dc
+deck's 0.25 ns decision breakpoints. Making those decks converge, or finding
+the node that fails, comes before the resize can be adopted.

@@ -284,8 +284,9 @@ the sine bench, so `signoff run` and CI leave it out. A run takes over an
 hour. The results at tt, ss_hot and ss_cold are in doc/crossings.rst.
 
 `make crossings` runs the shortest bench of ota1 (gain), of ota2 (stab2) and
-of the whole modulator (startup) in fast mode at ss_cold and at the crossings
-of the ranges that the locked corners leave out, defined in
-`signoff/crossings/kemslewmod.toml`. That file lies below `signoff/`, outside
-the Makefile's CONFIGS, so CI never runs it. `JOBS=4` runs the corners of a
+of the whole modulator (startup), and int1's settle bench, in fast mode at
+ss_cold and at the crossings of the ranges that the locked corners leave out,
+defined in `signoff/crossings/kemslewmod.toml`. That file also holds the
+settling row at 1.32 V and 105 C (settle_fast_hot_high). It lies below
+`signoff/`, outside the Makefile's CONFIGS, so CI never runs it. `JOBS=4` runs the corners of a
 bench side by side. The results are in doc/crossings.rst.
