@@ -67,14 +67,15 @@ CDO dout 0 5f
 CDB doutb 0 5f
 
 * solver
-* The loop needs the bitstream, not 0.01% waveforms, so reltol and trtol are loose.
-* Damped trapezoidal integration replaces the configuration's gear because it takes
-* over a third fewer iterations at these tolerances. Plain trapezoidal rang through the
+* The loop needs the bitstream, not 0.01% waveforms, so reltol is loose. trtol stays at
+* ngspice's 7. With 14 the steps grew into the comparator's regeneration, where one
+* Newton iterate went to thousands of volts and the PSP model, which has no limiting,
+* returned NaN. ngspice restarts each shorter step from that iterate, so the run stopped
+* (time step too small; "trouble with node iref" names only the first node in deck order).
+* Damped trapezoidal integration replaces the configuration's gear because it took over a
+* third fewer iterations (measured with trtol=14). Plain trapezoidal rang through the
 * reset and left int1 0.8 mV off at RST release in fast mode, and xmu=0.4 damps that.
-* The stops we traced had a NaN in the solution (set ngdebug prints it), and ngspice
-* then names the first node in deck order, so "trouble with node iref" does not point
-* at the bias cell.
-.options reltol=1e-3 trtol=14 method=trap xmu=0.4
+.options reltol=1e-3 trtol=7 method=trap xmu=0.4
 
 * KLU is kept to the transient decks because it breaks .noise.
 .options klu

@@ -143,8 +143,9 @@ foreach path rhp rhn rhp2 rhn2 rfs2 rkp rkn rkp2 rkn2
   alter $path = 1e15
 end
 
-* A reltol of 1e-3 and a trtol of 14, as in the dc deck, cut the pre-run's time by about
-* half. Each moved its voltages by less than 1 mV.
+* A reltol of 1e-3 and a trtol of 14 cut the pre-run's time by about half. Each moved its
+* voltages by less than 1 mV. The comparator stays in reset here, so no step meets the
+* regeneration for which the dc deck keeps trtol at 7.
 option reltol=1e-3 trtol=14
 run
 

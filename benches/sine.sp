@@ -62,7 +62,7 @@ CDO dout 0 5f
 CDB doutb 0 5f
 
 * solver, as in the dc deck
-.options reltol=1e-3 trtol=14 method=trap xmu=0.4
+.options reltol=1e-3 trtol=7 method=trap xmu=0.4
 .options klu rshunt=1e13
 
 

@@ -37,19 +37,20 @@ VSE se 0 pwl(0 0 {ramp} {vdd})
 RSE se sre_en 1k
 RRS rst 0 1k
 
-* time-step breakpoints
-* The comparator decides in the first 2 ns of p1. Breakpoints every 0.5 ns there restart
-* the step short, because longer steps across the decision stopped ngspice at ss_cold
-* (time step too small at node iref).
-VBK brk 0 pulse(0 1 {period / 2 + 0.5n} 0.5n 0.5n 0.5n {period})
+* decision breakpoints, as in the dc deck
+* Breakpoints every 0.5 ns through the decision stopped ngspice at ff, 1.32 V and 105 C
+* (time step too small at node iref, 0.8 ns after a CLK rise).
+VBK brk 0 pulse(0 1 {period / 2 + 0.25n} 0.25n 0.25n 0.25n {period})
+VBL brl 0 pulse(0 1 {period / 2 + 1.25n} 0.25n 0.25n 0.25n {period})
 
 xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi iref clk slow sre_en rst dout doutb kemslewmod
 CDO dout 0 5f
 CDB doutb 0 5f
 
-* Common modes within 30 mV need no 0.01% waveforms, so the looser tolerances serve.
-* KLU is kept to the transient decks because it breaks .noise.
-.options reltol=1e-3 trtol=14
+* Common modes within 30 mV need no 0.01% waveforms, so the loose reltol serves; trtol
+* stays at ngspice's 7, as in the dc deck. KLU is kept to the transient decks because it
+* breaks .noise.
+.options reltol=1e-3 trtol=7
 .options klu
 
 * Without a tiny shunt on every node the operating point of the whole modulator

@@ -89,20 +89,20 @@ XEI ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XEJ ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XSB IBS IBS VDD VDD sg13_lv_pmos w=2.5u l=0.5u           ; 5 uA from IBS, the unit of the enhancer
 XEP IBS EN VDD VDD sg13_lv_pmos w=1u l=0.13u             ; EN low turns the tails off
-XST1 S1 IBS VDD VDD sg13_lv_pmos w=5u l=0.5u ng=2       ; 10 uA, sinking half
-XST2 S2 IBS VDD VDD sg13_lv_pmos w=5u l=0.5u ng=2       ; 10 uA, sourcing half
+XST1 S1 IBS VDD VDD sg13_lv_pmos w=15u l=0.5u ng=6      ; 30 uA, sinking half
+XST2 S2 IBS VDD VDD sg13_lv_pmos w=15u l=0.5u ng=6      ; 30 uA, sourcing half
 
 * boost capacitors
 * The tail node follows the lower input in a step, so the capacitor discharges through the
-* conducting device and charges the mirror gates far faster than the 5 uA tail could.
+* conducting device and charges the mirror gates far faster than the tail current alone could.
 XCB1 S1 VSS cap_cmim w=9.1u l=9.1u
 XCB2 S2 VSS cap_cmim w=9.1u l=9.1u
 
 * enhancer input pairs
-XSA A1 INN S1 VDD sg13_lv_pmos w=3u l=0.5u               ; moderate inversion puts the threshold inside the OTA's linear range
-XSAB A2 INP S1 VDD sg13_lv_pmos w=3u l=0.5u
-XSC B1 INN S2 VDD sg13_lv_pmos w=3u l=0.5u
-XSCB B2 INP S2 VDD sg13_lv_pmos w=3u l=0.5u
+XSA A1 INN S1 VDD sg13_lv_pmos w=9u l=0.5u ng=3         ; moderate inversion puts the threshold inside the OTA's linear range
+XSAB A2 INP S1 VDD sg13_lv_pmos w=9u l=0.5u ng=3
+XSC B1 INN S2 VDD sg13_lv_pmos w=9u l=0.5u ng=3
+XSCB B2 INP S2 VDD sg13_lv_pmos w=9u l=0.5u ng=3
 
 * threshold reference
 * The threshold sinks mirror a copy of the enhancer's own unit instead of VBN. On VBN they
@@ -114,18 +114,20 @@ XNT VBT VBT VSS VSS sg13_lv_nmos w=4u l=2u ng=2          ; density of the thresh
 XET VBT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; holds VBT at VSS while XEP holds IBS off
 
 * threshold sinks, 0.6 of the tail
-* The drawn enhancer nodes carry about 20 fF each. A threshold at 0.8 of the tail then
-* left the sinking half idle at ss_cold, and the 0.6 V step took 11 ns extracted.
-XTA1 A1 VBT VSS VSS sg13_lv_nmos w=4.8u l=2u ng=2       ; 6 uA
-XTA2 A2 VBT VSS VSS sg13_lv_nmos w=4.8u l=2u ng=2
-XTB1 B1 VBT VSS VSS sg13_lv_nmos w=4.8u l=2u ng=2
-XTB2 B2 VBT VSS VSS sg13_lv_nmos w=4.8u l=2u ng=2
+* After int1's input reverses, a pair drain falls only at its sink's current, and at 105 C
+* the first mirror turns off at a lower gate voltage. The 18 uA sinks on the small gate of a
+* 1:10 first mirror end slewing close to the reversal at 1.32 V and 105 C. A higher ratio
+* starves the halves at ss_hot.
+XTA1 A1 VBT VSS VSS sg13_lv_nmos w=14.4u l=2u ng=6      ; 18 uA
+XTA2 A2 VBT VSS VSS sg13_lv_nmos w=14.4u l=2u ng=6
+XTB1 B1 VBT VSS VSS sg13_lv_nmos w=14.4u l=2u ng=6
+XTB2 B2 VBT VSS VSS sg13_lv_nmos w=14.4u l=2u ng=6
 XEA1 A1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XEA2 A2 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XEB1 B1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XEB2 B2 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* sinking half, NMOS 1:20 into PMOS 1:2 into NMOS 1:3
+* sinking half, NMOS 1:10 into PMOS 1:2 into NMOS 1:2.5
 * A direct 1:50 mirror hung its whole output gate on the pair drain, where the boost charge
 * went into that gate and the half peaked near 130 uA. The gain now sits in a small first
 * mirror, as in the sourcing half, at the cost of one fast extra pole.
@@ -133,17 +135,17 @@ XEB2 B2 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * below), joined to OUTP and OUTN in int1, where the settle bench reads their currents.
 XDA1 A1 A1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u           ; same as XDB
 XDA2 A2 A2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XNA1 E1 A1 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2       ; same gate load as XNB
-XNA2 E2 A2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XPV1 E1 IBS VDD VDD sg13_lv_pmos w=6u l=0.5u             ; 12 uA hold-off, as XPU
-XPV2 E2 IBS VDD VDD sg13_lv_pmos w=6u l=0.5u
+XNA1 E1 A1 VSS VSS sg13_lv_nmos w=5u l=0.13u            ; same gate load as XNB
+XNA2 E2 A2 VSS VSS sg13_lv_nmos w=5u l=0.13u
+XPV1 E1 IBS VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2      ; 24 uA hold-off, as XPU
+XPV2 E2 IBS VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2
 XPE1 E1 E1 VDD VDD sg13_lv_pmos w=2u l=0.13u             ; same density as XPD
 XPE2 E2 E2 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XEE1 E1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XEE2 E2 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XPF1 G1 E1 VDD VDD sg13_lv_pmos w=4u l=0.13u             ; 1:2 keeps the gain out of the NMOS diode
 XPF2 G2 E2 VDD VDD sg13_lv_pmos w=4u l=0.13u
-XDG1 G1 G1 VSS VSS sg13_lv_nmos w=4u l=0.13u             ; about 0.1 mA at the peak
+XDG1 G1 G1 VSS VSS sg13_lv_nmos w=4u l=0.13u             ; up to 0.25 mA at the peak
 XDG2 G2 G2 VSS VSS sg13_lv_nmos w=4u l=0.13u
 * XHG1 and XHG2 pull the output gates down once the PMOS copy falls below 3 uA. Without
 * them the sinking half turned off late, and int1 settled 3.6 ns later at tt.
@@ -151,22 +153,22 @@ XHG1 G1 VBN VSS VSS sg13_lv_nmos w=2.4u l=2u             ; 3 uA
 XHG2 G2 VBN VSS VSS sg13_lv_nmos w=2.4u l=2u
 XEG1 G1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XEG2 G2 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XOA1 SINKN G1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4    ; 1:3, gain 120 set against overshoot at tt and ff_cold
-XOA2 SINKP G2 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XOA1 SINKN G1 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4    ; gain 50, set against overshoot at 1.32 V and 105 C
+XOA2 SINKP G2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4
 
-* sourcing half, NMOS 1:20 into PMOS 1:6
-* XPU1 and XPU2 hold C1 and C2 at VDD until the NMOS mirror sinks more than 12 uA, so
+* sourcing half, NMOS 1:10 into PMOS 1:5
+* XPU1 and XPU2 hold C1 and C2 at VDD until the NMOS mirror sinks more than 24 uA, so
 * the PMOS outputs cut off sharply at the end of slewing instead of leaking in subthreshold.
 XDB1 B1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XDB2 B2 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XNB1 C1 B1 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XNB2 C2 B2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XPU1 C1 IBS VDD VDD sg13_lv_pmos w=6u l=0.5u
-XPU2 C2 IBS VDD VDD sg13_lv_pmos w=6u l=0.5u
+XNB1 C1 B1 VSS VSS sg13_lv_nmos w=5u l=0.13u
+XNB2 C2 B2 VSS VSS sg13_lv_nmos w=5u l=0.13u
+XPU1 C1 IBS VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2
+XPU2 C2 IBS VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2
 XPD1 C1 C1 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XPD2 C2 C2 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XEC1 C1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XEC2 C2 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XOB1 SOURCEP C1 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4  ; gain 120, matched to the sinking half
-XOB2 SOURCEN C2 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
+XOB1 SOURCEP C1 VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4  ; gain 50, matched to the sinking half
+XOB2 SOURCEN C2 VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4
 .ends ota1

@@ -63,12 +63,14 @@ in every run here.
 Results
 -------
 
-From ``make crossings JOBS=5``, which runs ``signoff sim
+From ``make crossings JOBS=8``, which runs ``signoff sim
 signoff/crossings/kemslewmod.toml BENCH --samples 0 --at slow=0`` for each
-bench at the five corners, on the circuit and decks of commit fb522e0 with
-ota1 from its extracted layout. The gain bench clocks int1 for 8 cycles
-before it closes its loops (design review V7). The int1 output CM column is
-the start-up run's figure at the phase ends over its last 32 cycles.
+bench at the eight corners, on the circuit of the enhancer fix (design review
+V12) and the transient decks with ngspice's own truncation-error tolerance
+(Design failures), with ota1 from its extracted layout. The gain bench clocks int1 for 8 cycles before it
+closes its loops (design review V7). The int1 output CM column is the
+start-up run's figure at the phase ends over its last 32 cycles, and the
+settling column is the settle_fast figure, the +0.6 V step.
 
 .. list-table::
    :header-rows: 1
@@ -80,62 +82,85 @@ the start-up run's figure at the phase ends over its last 32 cycles.
      - ota2 phase margin (deg)
      - ota2 CM phase margin (deg)
      - Start-up (cycles)
+     - int1 settling (ns)
    * - ss_cold
      - 53.81
      - 0.258
-     - 6.9
+     - 8.2
      - 93.3
      - 93.8
      - 4
+     - 7.55
    * - ss_cold_high
      - 55.35
      - 0.361
-     - 10.6
+     - 10.9
      - 88.3
      - 92.1
      - 2
+     - 6.34
    * - ff_hot_low
-     - 49.86
-     - 0.157
-     - 8.0
+     - 49.89
+     - 0.156
+     - 7.4
      - 85.2
      - 95.7
      - 0
+     - 8.60
    * - ss_fast_passives
      - 53.79
      - 0.253
-     - 10.2
+     - 11.0
      - 90.8
      - 95.3
      - 4
+     - 7.95
    * - ff_slow_passives
-     - 55.52 (see below)
-     - 0.368 (see below)
-     - 9.4
+     - 55.51
+     - 0.367
+     - 10.0
      - 86.4
      - 92.1
      - 2
+     - 4.93
+   * - ff_hot_high
+     - 51.55
+     - 0.256
+     - 10.3
+     - 84.4
+     - 94.7
+     - 0
+     - 8.26
+   * - tt_hot_high
+     - 51.94
+     - 0.256
+     - 4.9
+     - 85.6
+     - 93.6
+     - 0
+     - 8.37
+   * - ss_hot_high
+     - 52.11
+     - 0.256
+     - 6.8
+     - 87.0
+     - 92.8
+     - 1
+     - 8.24
 
-ota2 and the whole modulator work at every crossing, and the start-up row
-holds. ota1's gain at ff_hot_low rose from 45.0 dB in the first run of this
-table to 49.86 dB in the fast mode once the folding-node clamps stopped
-leaking (doc/failures.rst), and is still short of the 50 dB row. A gain run in
-the slow mode there gave 48.7 dB with the output common mode 28.6 mV low
-(``--at slow=1``, same commit), because the slow mode's folding sinks sit at
-their knee (design review V4), and the case is listed in
-``signoff/pending``. tt devices at 1.08 V and 105 C also fail the 50 dB row in the
-slow mode.
-
-The settle bench and the three corners at 1.32 V and 105 C came after that
-run. On the present circuit the settle bench gives 12.01 ns at ff_hot_high,
-11.76 ns at tt_hot_high and 10.02 ns at ss_hot_high for the +0.6 V step,
-against the 10 ns of settle_fast (``signoff sim
-signoff/crossings/kemslewmod.toml settle --samples 0 --corner
-ff_hot_high,tt_hot_high,ss_hot_high --at slow=0``, ota1 extracted), and the
-start-up bench gives 0 cycles and 13.3 mV at ff_hot_high. The settling miss
-is listed; its cause and a resize that mends it but stopped three CI
-simulations are in doc/failures.rst. Gain, stab2 and start-up were not run
-at the other two of these corners on this circuit.
+ota2 and the whole modulator work at every crossing, the start-up row holds,
+and int1 settles within the 10 ns of settle_fast at each of them, including
+the three at 1.32 V and 105 C, where the enhancer halves peak at 440 to
+550 µA.
+ota1's gain at ff_hot_low is 49.89 dB in the fast mode, short of the 50 dB
+row. In the slow mode there the gain bench gives no figure, because the
+output common mode sits 29.9 mV low, outside the deck's 20 mV check
+(``--at slow=1``), as the slow mode's folding sinks sit at their knee (design
+review V4). tt devices at 1.08 V and 105 C also fail the 50 dB row in the
+slow mode, where the output common mode sits 20.2 mV low and the deck gives
+no figure either (``signoff sim signoff/kemslewmod.toml gain --corner tt --at
+vdd=1.08 --at temp=105 --at slow=0,1``, 50.27 dB in the fast mode). Both
+cases are listed in ``signoff/pending``.
 
 At ff_slow_passives the gain bench of fb522e0 gave no figure in the fast
 mode. The pre-run finished, and the closed-loop operating point after it

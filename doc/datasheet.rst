@@ -691,18 +691,19 @@ sense capacitor as the load).
      - E_L (pJ)
      - E_sup / E_L
    * - on
-     - 8.46
-     - 5.02
+     - 7.13
+     - 4.72
      - 0.433
-     - 11.6
+     - 10.9
    * - off
-     - 12.62
-     - 5.90
+     - 12.65
+     - 5.92
      - 0.433
-     - 13.6
+     - 13.7
 
-From ``signoff sim signoff/kemslewmod.toml settle --corner tt --at slow=0
---at sre=0,1`` on the circuit and decks of commit a05e13f, ota1 extracted. With
-the enhancer the transfer settles in two thirds of the time and takes 15%
-less energy from the supply, because the OTA's standing current flows for a
-shorter time.
+From the two settle runs of ``make plots`` (``signoff sim
+signoff/kemslewmod.toml settle --corner tt --at slow=0 --at sre=1``, then
+``sre=0``) on the circuit of the enhancer fix (design review V12), ota1
+extracted. With the enhancer the transfer settles in 56% of the time and
+takes 20% less energy from the supply, because the OTA's standing current
+flows for a shorter time.

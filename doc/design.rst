@@ -141,10 +141,9 @@ First integrator
 ----------------
 
 The first OTA settles a 0.6 V differential step, from -0.3 V to +0.3 V, into
-0.6 mV within 10 ns of the CLK fall at the four sign-off corners. Where
-1.32 V meets 105 C it does not (listed). The budget splits that time into the phase and
-switch delay, the slewing carried by the enhancer and the linear settling of
-the OTA.
+0.6 mV within 10 ns of the CLK fall at every corner. The budget splits that
+time into the phase and switch delay, the slewing carried by the enhancer and
+the linear settling of the OTA.
 
 Input pair and tail. The pair is 110u/0.3u (16 fingers a side) in weak
 inversion, so gm is close to its best for the current, and 0.3 µm keeps
@@ -180,9 +179,9 @@ about 20 mV. An 8u dummy on P2B on each side returns that charge.
 Slew-rate enhancer
 ------------------
 
-The enhancer has two halves, each a PMOS pair on the OTA inputs with a 10 µA
+The enhancer has two halves, each a PMOS pair on the OTA inputs with a 30 µA
 tail and a boost capacitor on its tail node. A pair drain feeds an NMOS diode
-in parallel with a threshold sink of 6 µA, 0.6 of the tail, so the half stays
+in parallel with a threshold sink of 18 µA, 0.6 of the tail, so the half stays
 off until one side of the pair carries more than the sink. The threshold
 sinks mirror a copy of the enhancer's own 5 µA unit (node VBT), so the
 threshold is a ratio within one bias chain. The pair is sized for moderate
@@ -190,19 +189,24 @@ inversion, so the threshold falls inside the OTA's linear input range. When an i
 discharges through the conducting device and charges the mirror gates far
 faster than the tail current alone could.
 
-The sourcing half mirrors NMOS 1:20 into PMOS 1:6 onto the outputs. The
-sinking half mirrors NMOS 1:20 into PMOS 1:2 into NMOS 1:3. Both have a
-current gain of 120. With PMOS input pairs, a sourcing path always has an
+The sourcing half mirrors NMOS 1:10 into PMOS 1:5 onto the outputs. The
+sinking half mirrors NMOS 1:10 into PMOS 1:2 into NMOS 1:2.5. Both have a
+current gain of 50. With PMOS input pairs, a sourcing path always has an
 even number of mirrors and a sinking path an odd number, so the two halves
-cannot share one structure. Hold-off currents (12 µA at the PMOS gates and
+cannot share one structure. Hold-off currents (24 µA at the PMOS gates and
 3 µA at the last NMOS gate) cut each half off sharply once its input falls
-back below the threshold, and keep its resting output current at a few nA.
+back below the threshold, and keep its resting output current at a few nA
+at the sign-off corners (about 0.1 µA with ff devices at 105 C).
 
-The enhancer nodes of the drawn ota1 carry about 20 fF each, where the first
-cut assumed 2 to 6 fF. With the first cut's 5 µA tail and a threshold of 0.8
-of it, the sinking half stayed idle at ss_cold and the 0.6 V step took 11 ns
-on the extracted netlist. The doubled tail and the lower threshold were
-chosen on the schematic with the extracted capacitances in place.
+The turn-off sets the tail current. Once int1's input reverses, a pair drain
+is pulled down only by its threshold sink, and at 105 C the first mirror
+needs its gate lower before it stops. Each such node carries the small gate
+of the 1:10 mirror and about 20 fF of drawn wiring, so the 18 µA sink brings
+the halves below 10% of their peak within about 0.6 ns of the reversal at
+ff, 1.32 V and 105 C, where they peak near 550 µA. The gain of 50 is set
+between two ends. At 1.32 V and 105 C more gain overshoots the step, and at
+ss_hot, where the halves peak near 290 µA at 1.08 V, less gain leaves the
+step slewing longer.
 
 Second integrator and comparator
 --------------------------------

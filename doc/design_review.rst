@@ -203,14 +203,12 @@ figures are in the README.
        60 fF. Three changes bought the time back: the phases wait only for
        each other's early lines (0.5 ns at ss_cold), the tail went from
        260 to 220 µA with 40 µA output branches (V5), and the enhancer was
-       retuned with the extracted capacitances in place (10 µA tails,
-       threshold at 0.6 of the tail, hold-offs of 12 µA and 3 µA). With the
-       old enhancer the extracted 0.6 V step took 11.06 ns at ss_cold.
-       Goals of 8.5 ns on the schematic and 9.0 ns extracted: the schematic
-       no longer carries wire loads, and the extracted figure misses 9.0 ns
-       at ss_hot (listed in ``signoff/pending``). A fourth change, the
-       clock generator's shorter path to the transfer (V9), took it from
-       9.73 to 9.27 ns at ss_hot.
+       retuned with the extracted capacitances in place (threshold at 0.6
+       of the tail; its present sizes are those of V12). With the old
+       enhancer the extracted 0.6 V step took 11.06 ns at ss_cold.
+       A fourth change, the clock generator's shorter path to the transfer
+       (V9), took it from 9.73 to 9.27 ns at ss_hot, and the enhancer of
+       V12 to 8.17 ns, within our own 8.5 ns goal.
      - settle_fast on the extracted netlist at every corner; our own goal
        on it.
    * - V3
@@ -242,8 +240,10 @@ figures are in the README.
        modes needs the SLOW state inside ota1, which is a new port. The
        gain row holds at the four sign-off corners in both modes (50.13 dB
        worst, ss_hot in the slow mode), and fails in the slow mode at 1.08 V
-       and 105 C with ff and tt devices. The same knee leaves the slow mode at
-       48.7 dB at the crossing of ff devices, 1.08 V and 105 C, where two
+       and 105 C with ff and tt devices. The same knee leaves the slow mode
+       below 50 dB at the crossing of ff devices, 1.08 V and 105 C (48.7 dB
+       on the circuit of fb522e0; since V12 the output common mode sits
+       29.9 mV low there, outside the gain deck's 20 mV check), where two
        more attempts, run with 4u clamps, did not reach 50 dB (CMFB devices
        at L = 2 µm, 49.2 dB; folding sinks at L = 3 µm, 49.3 dB with the
        output common mode 21 mV low; listed).
@@ -288,7 +288,8 @@ figures are in the README.
        apart over the steps); threshold sinks at 0.4 of the tail (729 and
        543 µA, but 253 µA left flowing at rest and 12.8 ns). Each buys peak
        current with the settling row or the resting current, so the design
-       keeps 1:3 mirrors, the 9.1 µm boost capacitors and the 0.6 threshold.
+       keeps the 9.1 µm boost capacitors and the 0.6 threshold, and V12 set
+       the mirrors.
      - our own rows settle_steps and enhancer_balance at every corner.
    * - V7
      - gain, psrr and stab1 set ota1's sense capacitors to the ideal
@@ -408,9 +409,9 @@ figures are in the README.
        locate the remaining harmonic were not made (listed; doc/crossings.rst).
      - doc/crossings.rst; ``signoff/pending``.
    * - V12
-     - At 1.32 V and 105 C the enhancer drives 2 ns past the input's
-       reversal, so the step takes 12.0 ns at ff.
+     - At 1.32 V and 105 C the enhancer drove 2 ns past the input's
+       reversal, so the step took 12.0 ns at ff.
      - critical
-     - Not met. A resize settling in 8.3 ns stopped three CI simulations
-       (Design failures).
+     - Threefold tails and sinks, 1:10 first mirrors, gain 50 (Design
+       failures).
      - settle_fast_hot_high, ``make crossings``.

@@ -512,39 +512,91 @@ share is under 1%) with the band below counted at the 10 MHz density, and
 leaves every bench resistor noiseless: 0.25 mV rms at tt, of which 0.13 mV
 is the kT/C of Cs1.
 
-Enhancer: slewing past the input's reversal at hot, high supply (open)
------------------------------------------------------------------------
+Enhancer: slewing past the input's reversal at hot, high supply
+----------------------------------------------------------------
 
-The settle bench at 1.32 V and 105 C, which no locked corner joins, takes
+The settle bench at 1.32 V and 105 C, which no locked corner joins, took
 12.01 ns for the +0.6 V step with ff devices, 11.76 ns with tt and 10.02 ns
 with ss, against 10 ns (ota1 extracted, settle bench of the crossings
-configuration). Both halves fire at about 430 µA and still drive 260 µA
-when int1's input has reversed to -0.09 V, so the output overshoots by
-0.40 V and comes back on the OTA's own 40 µA branches. The cause is the first
+configuration). Both halves fired at about 430 µA and still drove 260 µA
+when int1's input had reversed to -0.09 V, so the output overshot by 0.40 V
+and came back on the OTA's own 40 µA branches. The cause was the first
 mirror's input node. Once the pair current is gone, only the 6 µA threshold
 sink pulls that node down, against the 1:20 mirror's gate and about 20 fF of
 wiring, and at 105 C the mirror stops only at a lower gate voltage. At
 1.08 V the halves peak lower (234 µA at ss_hot against 385 µA with ss
 devices at 1.32 V and 105 C), so the locked corners did not show it.
 
-A resize that keeps the structure and the 0.6 threshold ratio mends the
-step: 30 µA tails with 18 µA sinks and 9 µm pairs, 1:10 first mirrors, PMOS
-hold-offs of 24 µA and an output gain of 50 instead of 120. The node then
-falls at 0.23 V/ns instead of 0.10 V/ns, the halves are below 10% of their
-peak 0.5 to 0.6 ns after the reversal, and the step takes 8.26, 8.37 and
-8.24 ns at ff, tt and ss at 1.32 V and 105 C, 7.13 to 8.17 ns at the locked
-corners and at most 8.60 ns at the other crossings (settle runs with ota1
-extracted). Lighter variants, one settle run each, gave 10.56 ns at ff,
-1.32 V and 105 C (20 µA tails, 1:10 mirrors) and 9.87 ns (with 24 µA
-hold-offs). A 40 µA tail with a 1:5 mirror reached 8.48 ns there but 9.43 ns
-at ss_hot, and a threshold of 0.7 of the tail 11.24 ns at ss_hot.
+The fix keeps the structure and its 0.6 threshold ratio. The tails went
+from 10 to 30 µA with 18 µA sinks and 9 µm pairs, the first mirrors from
+1:20 to 1:10, the PMOS hold-offs from 12 to 24 µA, and the output devices
+from a gain of 120 to 50. The node now falls at 0.23 V/ns instead of 0.10 V/ns, the
+halves are below 10% of their peak 0.5 to 0.6 ns after the reversal and the
+overshoot at ff, 1.32 V and 105 C is 0.21 V. The step takes 8.26 ns there
+and 8.17 ns at ss_hot, against 8.77 ns before. On the way, a 20 µA tail with
+12 µA sinks and a 1:10 mirror gave 10.56 ns at ff, 1.32 V and 105 C, and
+the 24 µA hold-offs on top of it 9.87 ns. A 40 µA tail with a 1:5 mirror
+reached 8.48 ns there but 9.43 ns at ss_hot, and a threshold of 0.7 of the
+tail 11.24 ns at ss_hot. Each of these was one settle run with ota1
+extracted.
 
-The resized circuit is not in the design, because its CI run failed on the
-simulator. The dc deck stopped at ff_cold in the fast mode (2.338 µs) and on
-the fifth mismatch sample at tt in the slow mode (35.7 µs), both with a time
-step too small at node iref, and the parameter extraction's DC sweep of int1
-at ss_cold started from a wrong operating point, whose first two points
-read an output near zero before it jumped to -1.07 V. The start-up deck had
-stopped the same way at ff, 1.32 V and 105 C, and ran to the end with the dc
-deck's 0.25 ns decision breakpoints. Making those decks converge, or finding
-the node that fails, comes before the resize can be adopted.
+Start-up deck: time step too small at ff, 1.32 V and 105 C
+-----------------------------------------------------------
+
+With the enhancer of the entry above, the start-up run at ff, 1.32 V and
+105 C stopped 2.263 µs into its 4.2 µs, 0.8 ns after a CLK rise, with a time
+step too small at node iref. The previous circuit ran to the end there (0 cycles,
+13.3 mV). The deck restarted the step every 0.5 ns through the comparator's
+decision, the spacing at which the dc deck had stopped at tt. It now uses the
+dc deck's breakpoints, every 0.25 ns, and runs to the end at that corner
+(0 cycles, 10.0 mV) at 2.6% more CPU time at tt. The entry below traces
+the stop.
+
+Whole-modulator decks: a Newton iterate of thousands of volts in the comparator
+-------------------------------------------------------------------------------
+
+With the enhancer of the entries above, the first clean-clone CI run stopped
+two dc runs (ff_cold in the fast mode at 2.338 µs, 0.65 ns after a CLK rise,
+and the fifth mismatch sample at tt in the slow mode at 35.7 µs, 0.9 ns after
+one) and the parameter extraction's step deck at ss_cold (514.79 ns, 2.2 ns
+after a CLK rise), each with a time step too small at node iref. Each run
+stops at the same instant when rerun, and a plain resistor of the same value in
+place of the bias cell's rhigh leaves the step deck's stop where it was, now
+named at node vcmi. A wrapper around the PSP model's OSDI library, which
+reports every device that loads a NaN and every iterate beyond 100 V (a
+diagnosis tool, not part of the project), showed the sequence in the step
+deck. Up to the stop no iterate of the run passed 100 V. The first try of
+the next step, 0.19 ns long, put the test comparator's latch nodes at
+-2100 to +2500 V in one Newton iterate. PSP has no limiting, so the next
+iterate reached 1e10 V and PSP loaded NaN. ngspice then began each shorter
+try from that iterate, so every try down to 3e-22 s failed on the same NaN.
+That is why the stops outlive the rejected step and why every device reads
+NaN afterwards.
+
+The steps grow into the latch's regeneration because the decks ran with a
+truncation-error tolerance of 14, twice ngspice's default. The dc, start-up,
+sine and step decks now keep ngspice's 7. With it the two dc runs reach
+their end with no iterate beyond 100 V and the step deck with one, from
+which Newton recovered, and the dc deck takes about 6% more CPU time at tt
+in the fast mode (722 against 679 CPU-s, runs under different loads on this
+machine). Breakpoints every 0.1 ns from 0.2 to 1.7 ns after each CLK rise
+also ran the two dc runs to the end at about the same cost, but they hold a
+fixed window, while DOUT changes 0.8 to 0.9 ns after the CLK rise at
+ff_cold and 1.8 to 2.3 ns after it at ss_cold, so they were not kept. Gear integration ran the dc runs to the end at 1.24
+times the CPU time, but the step deck already integrates with gear and
+stopped. The bitstream means moved by at most two decisions of the 256.
+As before, that the decks finish is measured on these runs and CI, not
+proven for every corner and seed.
+
+Parameter extraction: DC sweep from a wrong first point
+-------------------------------------------------------
+
+With the same enhancer, the sndr bench's DC sweep of int1 at ss_cold, from
+-1.3 V to +1.3 V of output level, found its first two points with both
+outputs near VSS and the differential output near zero, then jumped to
+-1.07 V, so the gain curve did not rise steadily and the bench gave no
+figure. Each point after the first starts from the one before, but the
+first starts from nothing. Each OTA's sweep now runs from zero output,
+the operating point the deck checks first, out to either end, and the
+post joins the two halves. Away from the two bad points the joined curve
+is within 6 µV of the old sweep.

@@ -415,6 +415,17 @@ def threshold(table):
 
 # gain against output level
 
+def joined_sweep(directory, name):
+    """The two halves of a DC sweep that starts at zero, NAME_down.dat and NAME_up.dat,
+    as one table in rising order with the shared zero point once."""
+    down = read_table(directory / f"{name}_down.dat", falling=True)
+    up = read_table(directory / f"{name}_up.dat")
+    scale = next(iter(up))
+    if set(down) != set(up) or down[scale][-1] != 0 or up[scale][0] != 0:
+        raise MeasurementError(f"{name}: the two halves of the sweep do not meet at zero")
+    return {key: np.concatenate([down[key], up[key][1:]]) for key in up}
+
+
 def gain_curve(table, points):
     """A0 at zero output, offset, the gain at each differential output level in points, and
     the output range a side where the gain is GAIN_DROP_DB below A0."""
@@ -692,8 +703,8 @@ def extract(directory, corner, slow):
         raise MeasurementError("loop.sp: the clocked pre-run did not settle")
     if spice.number(figures, "op_off", "loop.sp") != 0:
         raise MeasurementError("loop.sp: the operating point is off its common modes")
-    a0, offset, curve, out_range = gain_curve(read_table(directory / "gain1.dat"), GAIN_POINTS)
-    a0_2, offset2, _, out_range2 = gain_curve(read_table(directory / "gain2.dat"), GAIN_POINTS)
+    a0, offset, curve, out_range = gain_curve(joined_sweep(directory, "gain1"), GAIN_POINTS)
+    a0_2, offset2, _, out_range2 = gain_curve(joined_sweep(directory, "gain2"), GAIN_POINTS)
     put("int1_gain_db", a0, "dB")
     put("int1_gain", curve, "V, dB")
     put("int1_out_range_v", out_range, "V")

@@ -9,12 +9,13 @@ class MeasurementError(RuntimeError):
     """A measurement could not be made from the data it was given."""
 
 
-def read_table(path):
+def read_table(path, falling=False):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict of column name to array. A complex vector is written by
     ngspice as two columns of the same name (real, then imaginary), and comes
-    back as one complex array.
+    back as one complex array. With falling, the scale must run down (a sweep
+    with a negative step), and the rows come back in rising order.
     """
     path = Path(path)
     if not path.is_file():
@@ -31,7 +32,11 @@ def read_table(path):
         raise MeasurementError(f"{path}: rows do not match the {len(names)} column names")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: non-finite values")
-    if np.any(np.diff(data[:, 0]) < 0):
+    if falling:
+        if np.any(np.diff(data[:, 0]) > 0):
+            raise MeasurementError(f"{path}: {names[0]} does not run down")
+        data = data[::-1]
+    elif np.any(np.diff(data[:, 0]) < 0):
         raise MeasurementError(f"{path}: {names[0]} runs backwards")
 
     table = {}

@@ -5,10 +5,12 @@
 
 * solver
 * The model is compared with the whole-modulator dc deck, so this deck takes its reltol and
-* trtol. Against a reltol of 1e-4 they halve the run and move the 0.6 V step's settling time
-* by 0.2 ns at tt and 0.5 ns at ff_cold. Gear integration stays, because with the dc deck's
-* damped trapezoidal rule the test comparator took -30 uV for a positive input.
-.options reltol=1e-3 trtol=14
+* trtol. Against a reltol of 1e-4, a reltol of 1e-3 with a trtol of 14 halved the run and
+* moved the 0.6 V step's settling time by 0.2 ns at tt and 0.5 ns at ff_cold. With a trtol
+* of 14 this deck stopped at ss_cold in the test comparator's regeneration, as the dc deck
+* did. Gear integration stays, because with the dc deck's damped trapezoidal rule the test
+* comparator took -30 uV for a positive input.
+.options reltol=1e-3 trtol=7
 
 .param vcm = {vdd / 2}
 .param ramp = 20n

@@ -105,16 +105,29 @@ setplot noise3
 wrdata noise2.dat onoise_spectrum
 
 * gain of each OTA against its output level
-dc vx -1.3 1.3 5m
+* Each sweep runs from zero output, the operating point checked above, out to either end,
+* and the post joins the halves. A sweep from -1.3 V found its first point with both int1
+* outputs near VSS at ss_cold.
+dc vx 0 -1.3 -5m
 let od = v(o1p) - v(o1n)
 let vid = v(xint1.ainp) - v(xint1.ainn)
 let side = v(o1p) - $vcmv
-wrdata gain1.dat od vid side
-dc vx2 -1.3 1.3 5m
+wrdata gain1_down.dat od vid side
+dc vx 0 1.3 5m
+let od = v(o1p) - v(o1n)
+let vid = v(xint1.ainp) - v(xint1.ainn)
+let side = v(o1p) - $vcmv
+wrdata gain1_up.dat od vid side
+dc vx2 0 -1.3 -5m
 let od = v(o2p) - v(o2n)
 let vid = v(xint2.ainp) - v(xint2.ainn)
 let side = v(o2p) - $vcmv
-wrdata gain2.dat od vid side
+wrdata gain2_down.dat od vid side
+dc vx2 0 1.3 5m
+let od = v(o2p) - v(o2n)
+let vid = v(xint2.ainp) - v(xint2.ainn)
+let side = v(o2p) - $vcmv
+wrdata gain2_up.dat od vid side
 echo "prerun_settled = $settled"
 echo "op_off = $opoff"
 .endc

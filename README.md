@@ -161,11 +161,11 @@ settling at ss_hot and 0.06 dB of gain at ss_hot in the slow mode.
 
 The plot shows int1's differential output through the full-scale step of the
 settle bench, from -0.3 V to +0.3 V differential, at tt in fast mode, with the enhancer on and off, on ota1's
-extracted netlist (`make plots` on the circuit of commit fb522e0, which writes
-the PNG). With the enhancer the step is in the 0.6 mV band after 8.5 ns,
-against 12.6 ns without it. It overshoots by about 150 mV first, because the
-halves turn off late, and the first dip comes from the bottom plates switching
-before the OTA responds.
+extracted netlist (`make plots` on the circuit of the enhancer fix of design
+review V12, which writes the PNG). With the enhancer the step is in the
+0.6 mV band after 7.1 ns, against 12.7 ns without it. It overshoots by about
+45 mV first, and the first dip comes from the bottom plates switching before
+the OTA responds.
 
 ## Layout of ota1
 
@@ -186,9 +186,9 @@ thread with ota1 from its extracted layout (`make timing` on the circuit of
 commit fb522e0, on a machine that also ran two `make sine` runs and `make
 crossings`). The 1.0 CPU-s target is missed (listed in `signoff/pending`).
 `make sim` takes about 5 CPU-minutes in either mode. The transient decks use
-KLU, damped trapezoidal integration, a truncation-error tolerance of 14 with
-breakpoints every 0.25 ns through the comparator's decision and every
-nanosecond of the supply ramp, and a largest step of a 25th of the clock
+KLU, damped trapezoidal integration, a loose reltol (1e-3) with ngspice's own
+truncation-error tolerance, breakpoints every 0.25 ns through the
+comparator's decision and every nanosecond of the supply ramp, and a largest step of a 25th of the clock
 period (doc/failures.rst says why). Magic extracts every gate finger as a
 device of its own, three times as many instances as the schematic, which is
 where the time goes. A netlist with each device's fingers merged ran the fast
