@@ -596,7 +596,12 @@ With the same enhancer, the sndr bench's DC sweep of int1 at ss_cold, from
 outputs near VSS and the differential output near zero, then jumped to
 -1.07 V, so the gain curve did not rise steadily and the bench gave no
 figure. Each point after the first starts from the one before, but the
-first starts from nothing. Each OTA's sweep now runs from zero output,
-the operating point the deck checks first, out to either end, and the
-post joins the two halves. Away from the two bad points the joined curve
-is within 6 µV of the old sweep.
+first comes from gmin stepping, not from the operating point that the deck
+checks before the sweep. Sweeps from zero output to either end mended the
+good circuit (within 6 µV of the old sweep away from the two bad points),
+but in the CI run of 20caf35 the planted transfer-switch fault, whose
+model must miss the sndr row, landed the same way at zero: two points with
+both outputs near VSS, then the right branch, so the bench gave no figure
+instead of a miss. Each half now starts 50 mV on the other side of zero,
+the post keeps it from zero on, and the two halves must agree within 1 mV
+at zero.

@@ -415,15 +415,28 @@ def threshold(table):
 
 # gain against output level
 
+SWEEP_MEET_V = 1e-3
+
+
 def joined_sweep(directory, name):
-    """The two halves of a DC sweep that starts at zero, NAME_down.dat and NAME_up.dat,
-    as one table in rising order with the shared zero point once."""
+    """The two halves of a DC sweep, NAME_down.dat (falling) and NAME_up.dat (rising), each
+    started a little beyond zero, as one table in rising order: the down half up to zero and
+    the up half from zero, with the zero point once. Both halves must reach zero with every
+    column within SWEEP_MEET_V of each other."""
     down = read_table(directory / f"{name}_down.dat", falling=True)
     up = read_table(directory / f"{name}_up.dat")
     scale = next(iter(up))
-    if set(down) != set(up) or down[scale][-1] != 0 or up[scale][0] != 0:
+    if set(down) != set(up):
+        raise MeasurementError(f"{name}: the two halves of the sweep have different columns")
+    low = np.nonzero(np.isclose(down[scale], 0, rtol=0, atol=1e-9))[0]
+    high = np.nonzero(np.isclose(up[scale], 0, rtol=0, atol=1e-9))[0]
+    if low.size != 1 or high.size != 1:
         raise MeasurementError(f"{name}: the two halves of the sweep do not meet at zero")
-    return {key: np.concatenate([down[key], up[key][1:]]) for key in up}
+    last, first = low[0], high[0]
+    apart = max(abs(down[key][last] - up[key][first]) for key in up if key != scale)
+    if apart > SWEEP_MEET_V:
+        raise MeasurementError(f"{name}: the two halves of the sweep are {apart * 1e3:.3g} mV apart at zero")
+    return {key: np.concatenate([down[key][:last + 1], up[key][first + 1:]]) for key in up}
 
 
 def gain_curve(table, points):

@@ -205,29 +205,38 @@ def test_gain_curve_with_an_inverted_output_fails(tmp_path):
         params.gain_curve(table, [0.0])
 
 
-def halves(path_down, path_up, low=-1.3, high=1.3, step=5e-3, meet=0.0):
-    """A tanh output against VX, written as ngspice writes a sweep from meet down to low
-    and one from zero up to high."""
-    down = np.linspace(meet, low, round((meet - low) / step) + 1)
-    up = np.linspace(0.0, high, round(high / step) + 1)
-    for path, vx in ((path_down, down), (path_up, up)):
-        od = 1.07 * np.tanh(vx / 1.07)
-        write_table(path, ["v-sweep", "od", "vid", "side"], [vx, od, od / 450, od / 2])
+def halves(path_down, path_up, start=0.05, step=5e-3, lost=0, apart=0.0):
+    """A tanh output against VX, written as ngspice writes a sweep from +start down to -1.3 V
+    and one from -start up to +1.3 V. The first lost points of each sit near VSS, as a
+    first point from gmin stepping did, and apart shifts the up half's output."""
+    count = round((1.3 + start) / step) + 1
+    for path, vx, shift in ((path_down, np.linspace(start, -1.3, count), 0.0),
+                            (path_up, np.linspace(-start, 1.3, count), apart)):
+        od = 1.07 * np.tanh(vx / 1.07) + shift
+        side = od / 2
+        od[:lost], side[:lost] = 0.0, -0.54
+        write_table(path, ["v-sweep", "od", "vid", "side"], [vx, od, od / 450, side])
 
 
 def test_sweep_halves_join_into_one_rising_table(tmp_path):
-    halves(tmp_path / "gain1_down.dat", tmp_path / "gain1_up.dat")
+    halves(tmp_path / "gain1_down.dat", tmp_path / "gain1_up.dat", lost=2)
     table = params.joined_sweep(tmp_path, "gain1")
     vx = table["v-sweep"]
     assert vx.size == 521 and vx[0] == pytest.approx(-1.3) and vx[-1] == pytest.approx(1.3)
-    assert np.all(np.diff(vx) > 0) and np.count_nonzero(vx == 0) == 1
+    assert np.all(np.diff(vx) > 0) and np.count_nonzero(np.abs(vx) < 1e-9) == 1
     assert np.all(np.diff(table["od"]) > 0)
 
 
-def test_sweep_halves_that_do_not_meet_at_zero_fail(tmp_path):
-    halves(tmp_path / "gain1_down.dat", tmp_path / "gain1_up.dat", meet=-5e-3)
-    with pytest.raises(MeasurementError, match="do not meet"):
+def test_sweep_halves_apart_at_zero_fail(tmp_path):
+    halves(tmp_path / "gain1_down.dat", tmp_path / "gain1_up.dat", apart=2e-3)
+    with pytest.raises(MeasurementError, match="apart at zero"):
         params.joined_sweep(tmp_path, "gain1")
+
+
+def test_sweep_halves_still_lost_at_zero_fail(tmp_path):
+    halves(tmp_path / "gain1_down.dat", tmp_path / "gain1_up.dat", start=0.005, lost=3)
+    with pytest.raises(MeasurementError, match="rise steadily"):
+        params.gain_curve(params.joined_sweep(tmp_path, "gain1"), [0.0])
 
 
 def test_a_falling_half_read_as_rising_fails(tmp_path):

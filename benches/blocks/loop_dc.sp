@@ -105,25 +105,26 @@ setplot noise3
 wrdata noise2.dat onoise_spectrum
 
 * gain of each OTA against its output level
-* Each sweep runs from zero output, the operating point checked above, out to either end,
-* and the post joins the halves. A sweep from -1.3 V found its first point with both int1
-* outputs near VSS at ss_cold.
-dc vx 0 -1.3 -5m
+* The first point of a sweep comes from gmin stepping, not from the operating point checked
+* above, and at ss_cold it landed with both int1 outputs near VSS for two points, at -1.3 V
+* and at zero alike. Each half therefore starts 50 mV on the other side of zero and runs
+* out to one end; the post keeps each half from zero on and checks that both meet there.
+dc vx 50m -1.3 -5m
 let od = v(o1p) - v(o1n)
 let vid = v(xint1.ainp) - v(xint1.ainn)
 let side = v(o1p) - $vcmv
 wrdata gain1_down.dat od vid side
-dc vx 0 1.3 5m
+dc vx -50m 1.3 5m
 let od = v(o1p) - v(o1n)
 let vid = v(xint1.ainp) - v(xint1.ainn)
 let side = v(o1p) - $vcmv
 wrdata gain1_up.dat od vid side
-dc vx2 0 -1.3 -5m
+dc vx2 50m -1.3 -5m
 let od = v(o2p) - v(o2n)
 let vid = v(xint2.ainp) - v(xint2.ainn)
 let side = v(o2p) - $vcmv
 wrdata gain2_down.dat od vid side
-dc vx2 0 1.3 5m
+dc vx2 -50m 1.3 5m
 let od = v(o2p) - v(o2n)
 let vid = v(xint2.ainp) - v(xint2.ainn)
 let side = v(o2p) - $vcmv
