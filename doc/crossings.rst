@@ -217,14 +217,16 @@ through the same post reads 80.2 to 85.2 dB over eight phases).
        fb522e0's), ota1 extracted, with RST released one period later
        (75 CPU-min)
 
-At ss_hot the present circuit gives 78.9 dB, against less than 72 dB for the
-first cut, whose third harmonic dominated the band, and ss_cold gives
-78.65 dB, so the 76 dB goal is met at the three corners. The run at tt with
+These runs are of the circuit before the enhancer fix of design review V12,
+and were not repeated on the present one. At ss_hot that circuit gave
+78.9 dB, against less than 72 dB for the first cut, whose third harmonic
+dominated the band, and ss_cold gave 78.65 dB, so the 76 dB goal was met at
+the three corners. The run at tt with
 RST released after 4.75 periods, as at ss_hot and ss_cold, stopped 89.8 µs
 into its 104 µs with a time step too small, 0.9 ns after a CLK rise
 (doc/failures.rst). Released one period later, as the deck now does, it ran
 to the end. One cycle later in the record moves the sine's phase against the
 measured window by 0.44 degrees. The single-block runs that would locate the
 first cut's ss_hot harmonic (which integrator, which phase) were not made,
-because the harmonic is now 79.8 dB below the signal. Both gaps are listed in
-``signoff/pending``.
+because the harmonic was 79.8 dB below the signal. Both gaps are listed in
+``signoff/pending`` (transistor_sine).

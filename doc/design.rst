@@ -206,7 +206,10 @@ the halves below 10% of their peak within about 0.6 ns of the reversal at
 ff, 1.32 V and 105 C, where they peak near 550 µA. The gain of 50 is set
 between two ends. At 1.32 V and 105 C more gain overshoots the step, and at
 ss_hot, where the halves peak near 290 µA at 1.08 V, less gain leaves the
-step slewing longer.
+step slewing longer. The larger tails and hold-offs raise the whole
+modulator's power at tt from 0.768 to 0.818 mW in the fast mode and from
+0.110 to 0.117 mW in the slow mode (the power rows of the CI runs of
+023be40 and 704101a).
 
 Second integrator and comparator
 --------------------------------

@@ -216,7 +216,8 @@ step is to save every node of the short run and to evaluate each block alone
 from its state just before 50.3 µs. ``make sine CORNER=tt`` with RST released one
 period later ran to its end (83.83 dB), so the sine deck now releases RST
 after 5.75 periods. That moves the stop, as every change of the step
-sequence does, and does not remove its cause.
+sequence does, and does not remove its cause. The entry on a Newton iterate
+of thousands of volts in the comparator, below, traces the cause.
 
 Settle measurement: feedthrough counted as sampling error
 ---------------------------------------------------------
